@@ -1,0 +1,35 @@
+# =============================================================================
+# Makefile  build, test and sign-off of alpen-beam
+# =============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/alpen_beam.toml
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
+export TMPDIR   ?= /tmp
+
+.PHONY: all check check-python channel-typ signoff clean
+
+all: rtl
+
+include $(wildcard mk/*.mk)
+
+# tests
+check: all check-python check-logic
+
+check-python:
+	$(PYTHON) -m pytest -q tests
+
+# channel at typical, with its waveform plot
+channel-typ: all
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt doc/channel_tt.png
+
+# sign-off of every configuration
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

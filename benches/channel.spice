@@ -1,0 +1,78 @@
+* alpen-beam channel testbench
+* ============================================================================
+* channel.spice  whole channel, calibration then three phase codes
+* ============================================================================
+
+.include ../cells/alpen_beam.spice
+
+.param skip_level = 4
+.param period     = 250n
+.param release    = {2*period}
+.param code0_on   = {30*period}
+.param code0_off  = {36*period}
+.param code4_set  = {42*period}
+.param code4_off  = {48.5*period}
+.param code7_set  = {54.5*period}
+.param code7_off  = {76*period}
+.param stop_time  = {78*period}
+.param edge       = 5n
+
+* supplies
+vdd  vdd  0 {vdd}
+vddh vddh 0 {vddh}
+
+* reference clock, 50 ohm and 2 ns edges
+vref  ref_source 0 pulse(0 {vdd} {period/4} 2n 2n {period/2-2n} {period})
+rref  ref_source ref 50
+
+* bias current with its source impedance
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+cbias ibias 0 1p
+
+* reset, enable and codes through 1 kohm, 5 ns edges
+vrst   rst_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+rrst   rst_source rst_n 1k
+ven    en_source 0 pwl(0 0 {code0_on} 0 {code0_on+edge} {vdd} {code0_off} {vdd} {code0_off+edge} 0
++                      {code4_set+period/2} 0 {code4_set+period/2+edge} {vdd} {code4_off} {vdd} {code4_off+edge} 0
++                      {code7_set+period/2} 0 {code7_set+period/2+edge} {vdd} {code7_off} {vdd} {code7_off+edge} 0)
+ren    en_source en 1k
+vph0   phase0_source 0 pwl(0 0 {code7_set} 0 {code7_set+edge} {vdd})
+rph0   phase0_source phase0 1k
+vph1   phase1_source 0 pwl(0 0 {code7_set} 0 {code7_set+edge} {vdd})
+rph1   phase1_source phase1 1k
+vph2   phase2_source 0 pwl(0 0 {code4_set} 0 {code4_set+edge} {vdd})
+rph2   phase2_source phase2 1k
+vsk0   skip0_source 0 {vdd*(skip_level-2*floor(skip_level/2))}
+rsk0   skip0_source skip0 1k
+vsk1   skip1_source 0 {vdd*(floor(skip_level/2)-2*floor(skip_level/4))}
+rsk1   skip1_source skip1 1k
+vsk2   skip2_source 0 {vdd*floor(skip_level/4)}
+rsk2   skip2_source skip2 1k
+
+* channel
+xdut vdd vddh 0 ref ibias rst_n en phase0 phase1 phase2 skip0 skip1 skip2
++    cal_done outp outn alpen_beam
+
+* transducer, Butterworth-Van Dyke at 4 MHz
+c0 outp outn 10p
+rm outp motional1 500
+lm motional1 motional2 99.5u
+cm motional2 outn 15.9p
+
+.save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
++     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
++     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
+.tran 0.5n {stop_time} 0 2n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
++ v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
++ v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
+.endc
+
+.end

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+# =============================================================================
+# channel_post.py  channel bench figures from its waveforms
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, edges, level_at, read_wrdata, rising, wave  # noqa: E402
+
+PHASES = 8
+GATES = ("xdut.pa", "xdut.na", "xdut.pb", "xdut.nb")
+FIRED_WINDOW = 15
+PERIOD_GUARD = 20e-9
+
+
+# supplies and references
+
+def logic_levels(waves):
+    vdd = float(np.median(wave(waves, "vdd")))
+    return 0.3 * vdd, 0.7 * vdd
+
+
+def bridge_levels(waves):
+    vddh = float(np.median(wave(waves, "vddh")))
+    return 0.3 * vddh, 0.7 * vddh
+
+
+def reference_edges(waves):
+    time = waves["time"]
+    low, high = logic_levels(waves)
+    ref_rises = rising(time, wave(waves, "ref"), low, high)
+    if ref_rises.size < 3:
+        raise WaveformError("ref has fewer than three rising edges")
+    period = float(np.median(np.diff(ref_rises)))
+    return ref_rises, period
+
+
+def code_at(waves, instant):
+    time = waves["time"]
+    low, high = logic_levels(waves)
+    code = 0
+    for bit in range(3):
+        if level_at(time, wave(waves, f"phase{bit}"), instant) > 0.5 * (low + high):
+            code |= 1 << bit
+    return code
+
+
+def skip_level(waves):
+    time = waves["time"]
+    low, high = logic_levels(waves)
+    level = 0
+    for bit in range(3):
+        if level_at(time, wave(waves, f"skip{bit}"), time[-1]) > 0.5 * (low + high):
+            level |= 1 << bit
+    return level
+
+
+# calibration
+
+def calibration(waves, period):
+    time = waves["time"]
+    low, high = logic_levels(waves)
+    releases = rising(time, wave(waves, "rst_n"), low, high)
+    if releases.size == 0:
+        raise WaveformError("rst_n is never released")
+    done = rising(time, wave(waves, "cal_done"), low, high)
+    done = done[done > releases[-1]]
+    if done.size == 0:
+        raise WaveformError("cal_done never rises after reset release")
+    return float(done[0]), (done[0] - releases[-1]) / period
+
+
+# bridge edges
+
+def bridge_edges(waves):
+    time = waves["time"]
+    low, high = bridge_levels(waves)
+    found = {}
+    for output in ("outp", "outn"):
+        times, directions = edges(time, wave(waves, output), low, high)
+        found[f"{output}_rise"] = times[directions > 0]
+        found[f"{output}_fall"] = times[directions < 0]
+    return found
+
+
+def phase_errors(waves, ref_rises, period, after):
+    """Worst error of codes against code 0, per edge type, in seconds."""
+    step = period / PHASES
+    worst = {}
+    codes_seen = set()
+
+    for kind, times in bridge_edges(waves).items():
+        times = times[times > after]
+        by_code = {}
+        for instant in times:
+            previous = ref_rises[ref_rises <= instant]
+            if previous.size == 0:
+                continue
+            phase = (instant - previous[-1]) % period
+            by_code.setdefault(code_at(waves, instant), []).append(phase)
+        if 0 not in by_code:
+            raise WaveformError(f"no {kind} edge at phase code 0")
+        origin = float(np.mean(by_code[0]))
+        for code, phases in by_code.items():
+            codes_seen.add(code)
+            error = (np.array(phases) - origin - code * step + period / 2) % period - period / 2
+            worst[(kind, code)] = float(np.max(np.abs(error)))
+
+    if len(codes_seen) < 2:
+        raise WaveformError("the bridge fired at one phase code only")
+    return worst
+
+
+# firing
+
+def fired_periods(waves, after):
+    starts = bridge_edges(waves)["outp_rise"]
+    return starts[starts > after]
+
+
+def fired_fraction(waves, period, after, code):
+    starts = np.array([instant for instant in fired_periods(waves, after)
+                       if code_at(waves, instant) == code])
+    if starts.size == 0:
+        raise WaveformError(f"no fired period at phase code {code}")
+    window_end = starts[0] + (FIRED_WINDOW - 0.5) * period
+    if waves["time"][-1] < window_end:
+        raise WaveformError("the run ends inside the fired-fraction window")
+    count = int(np.sum(starts < window_end))
+    return count / FIRED_WINDOW, count
+
+
+def gate_edges(waves):
+    time = waves["time"]
+    low, high = bridge_levels(waves)
+    found = []
+    for gate in GATES:
+        times, _ = edges(time, wave(waves, gate), low, high)
+        found.extend(times)
+    return np.sort(np.array(found, dtype=float))
+
+
+def stray_edges(waves, period, cal_done):
+    """Gate edges before cal_done, and later gate edges outside every fired period."""
+    gates = gate_edges(waves)
+    early = int(np.sum(gates < cal_done))
+    starts = fired_periods(waves, cal_done)
+    stray = 0
+    for instant in gates[gates >= cal_done]:
+        inside = (instant >= starts - PERIOD_GUARD) & (instant <= starts + period + PERIOD_GUARD)
+        if not np.any(inside):
+            stray += 1
+    return early, stray
+
+
+def supply_current(waves, period, after, code):
+    """Mean 1.2 V current over whole periods at one phase code, in amperes."""
+    time = waves["time"]
+    starts = np.array([instant for instant in fired_periods(waves, after)
+                       if code_at(waves, instant) == code])
+    if starts.size < 2:
+        raise WaveformError(f"too few fired periods at phase code {code} for the supply current")
+    begin = starts[0]
+    count = int(np.floor((starts[-1] - begin) / period))
+    end = begin + count * period
+    window = (time >= begin) & (time <= end)
+    current = -wave(waves, "i(vdd)")
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+# report
+
+def main(run_folder):
+    waves = read_wrdata(os.path.join(run_folder, "channel.dat"))
+    ref_rises, period = reference_edges(waves)
+    cal_done, cal_periods = calibration(waves, period)
+    level = skip_level(waves)
+
+    errors = phase_errors(waves, ref_rises, period, cal_done)
+    fraction, count = fired_fraction(waves, period, cal_done, PHASES - 1)
+    early, stray = stray_edges(waves, period, cal_done)
+    idd = supply_current(waves, period, cal_done, PHASES - 1)
+
+    figures = {
+        "cal_periods": cal_periods,
+        "phase_error_ns": max(errors.values()) * 1e9,
+        "fired_count": count,
+        "fired_error": abs(fraction - (PHASES - level) / PHASES),
+        "idd_ua": idd * 1e6,
+        "skip_edges": stray,
+        "early_edges": early,
+    }
+    for (kind, code), error in sorted(errors.items()):
+        figures[f"phase_error_{kind}_code{code}_ns"] = error * 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        sys.exit("channel_post: no run folder (SIGNOFF_DIR)")
+    try:
+        main(folder)
+    except WaveformError as error:
+        sys.exit(f"channel_post: {error}")

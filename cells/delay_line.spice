@@ -1,0 +1,58 @@
+* ============================================================================
+* delay_line.spice  current-starved delay line, lead stage and eight stages
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Starved inverting half
+* ----------------------------------------------------------------------------
+.subckt delay_half in out pbias nbias vdd vss
+* starving sources, long channels for matching (about 0.2 % of current each)
+xpsource  psrc  pbias vdd  vdd sg13_lv_pmos w=6u l=4u
+xnsource  nsrc  nbias vss  vss sg13_lv_nmos w=4u l=10u
+
+* switches, area set by threshold mismatch against the ramp
+xpswitch  out   in    psrc vdd sg13_lv_pmos w=4u l=1u
+xnswitch  out   in    nsrc vss sg13_lv_nmos w=4u l=1u
+
+* ramp capacitor
+xramp     out   vss   cap_cmim w=8u l=8u
+.ends delay_half
+
+* ----------------------------------------------------------------------------
+* Tap buffer
+* ----------------------------------------------------------------------------
+.subckt delay_tap_buffer in tap vdd vss
+* long first inverter limits crowbar current on the slow ramp
+xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=1u   l=1u
+xnfirst   mid   in    vss  vss sg13_lv_nmos w=0.5u l=1u
+xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+xnsecond  tap   mid   vss  vss sg13_lv_nmos w=1u   l=0.13u
+.ends delay_tap_buffer
+
+* ----------------------------------------------------------------------------
+* Stage, two halves and its tap buffer
+* ----------------------------------------------------------------------------
+.subckt delay_stage in out tap pbias nbias vdd vss
+xfirst    in    inner pbias nbias vdd vss delay_half
+xsecond   inner out   pbias nbias vdd vss delay_half
+xbuffer   out   tap   vdd   vss delay_tap_buffer
+.ends delay_stage
+
+* ----------------------------------------------------------------------------
+* Line
+* ----------------------------------------------------------------------------
+.subckt delay_line in pbias nbias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ vdd vss
+xlead     in    line0 tap0 pbias nbias vdd vss delay_stage
+xstage1   line0 line1 tap1 pbias nbias vdd vss delay_stage
+xstage2   line1 line2 tap2 pbias nbias vdd vss delay_stage
+xstage3   line2 line3 tap3 pbias nbias vdd vss delay_stage
+xstage4   line3 line4 tap4 pbias nbias vdd vss delay_stage
+xstage5   line4 line5 tap5 pbias nbias vdd vss delay_stage
+xstage6   line5 line6 tap6 pbias nbias vdd vss delay_stage
+xstage7   line6 line7 tap7 pbias nbias vdd vss delay_stage
+xstage8   line7 line8 tap8 pbias nbias vdd vss delay_stage
+
+* dummy half gives the last stage the same load as the others
+xdummy    line8 dummy pbias nbias vdd vss delay_half
+.ends delay_line

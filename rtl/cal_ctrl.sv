@@ -1,0 +1,161 @@
+// ============================================================================
+// cal_ctrl.sv  trim search of the delay line, and fire gating
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module cal_ctrl (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       dec,
+    output logic [7:0] trim,
+    output logic       cal_done,
+    output logic       fire_en
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [7:0] RESET_CODE = 8'd128;
+
+    typedef enum logic [1:0] {
+        SEARCH     = 2'd0,
+        CHECK_LOW  = 2'd1,
+        CHECK_HIGH = 2'd2,
+        DONE       = 2'd3
+    } state_t;
+
+    // Every register moves on the falling edge of ref, where dec has settled
+    // for half a period since the tap 0 edge that latched it.
+
+    // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+
+    logic reset_meta, reset_sync_n;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Search and end check
+    // ------------------------------------------------------------------------
+
+    state_t     state, state_next;
+    logic [2:0] bit_index, bit_index_next;
+    logic [1:0] wait_count, wait_count_next;
+    logic [7:0] trim_next;
+    logic       cal_done_next;
+
+    logic [7:0] bit_mask, kept, trial;
+    logic       rail;
+
+    assign bit_mask = 8'd1 << bit_index;
+    assign kept     = dec ? (trim & ~bit_mask) : trim;
+    assign trial    = kept | (bit_mask >> 1);
+    assign rail     = (kept == 8'd0) || (kept >= 8'd254);
+
+    always_comb begin
+        state_next      = state;
+        bit_index_next  = bit_index;
+        wait_count_next = wait_count;
+        trim_next       = trim;
+        cal_done_next   = cal_done;
+
+        if (wait_count != 2'd0) begin
+            wait_count_next = wait_count - 2'd1;
+        end else begin
+            case (state)
+                SEARCH: begin
+                    if (bit_index != 3'd0) begin
+                        trim_next       = trial;
+                        bit_index_next  = bit_index - 3'd1;
+                        // bits 6 and 5 step the bias by 64 and 32 LSB, so their
+                        // launch waits one more period for it to settle
+                        wait_count_next = (bit_index == 3'd7 || bit_index == 3'd6) ? 2'd2 : 2'd1;
+                    end else if (rail) begin
+                        trim_next       = RESET_CODE;
+                        bit_index_next  = 3'd7;
+                        wait_count_next = 2'd2;
+                    end else begin
+                        trim_next       = kept - 8'd1;
+                        state_next      = CHECK_LOW;
+                        wait_count_next = 2'd1;
+                    end
+                end
+
+                CHECK_LOW: begin
+                    if (dec) begin
+                        state_next      = SEARCH;
+                        trim_next       = RESET_CODE;
+                        bit_index_next  = 3'd7;
+                        wait_count_next = 2'd2;
+                    end else begin
+                        trim_next       = trim + 8'd3;
+                        state_next      = CHECK_HIGH;
+                        wait_count_next = 2'd1;
+                    end
+                end
+
+                CHECK_HIGH: begin
+                    if (dec) begin
+                        state_next    = DONE;
+                        trim_next     = trim - 8'd2;
+                        cal_done_next = 1'b1;
+                    end else begin
+                        state_next      = SEARCH;
+                        trim_next       = RESET_CODE;
+                        bit_index_next  = 3'd7;
+                        wait_count_next = 2'd2;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // The reset code stands from reset, so the first decision needs one
+    // period less than a search restarted from another code.
+    always_ff @(negedge ref_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            state      <= SEARCH;
+            bit_index  <= 3'd7;
+            wait_count <= 2'd1;
+            trim       <= RESET_CODE;
+            cal_done   <= 1'b0;
+        end else begin
+            state      <= state_next;
+            bit_index  <= bit_index_next;
+            wait_count <= wait_count_next;
+            trim       <= trim_next;
+            cal_done   <= cal_done_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Fire enable
+    // ------------------------------------------------------------------------
+
+    logic en_meta;
+
+    always_ff @(negedge ref_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            en_meta <= 1'b0;
+            fire_en <= 1'b0;
+        end else begin
+            en_meta <= en;
+            fire_en <= en_meta & cal_done;
+        end
+    end
+
+endmodule
