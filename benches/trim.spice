@@ -68,8 +68,10 @@ save v(vdd) v(ref) v(dec) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5)
 * --------------------------------------------------------------------------
 * Search schedule
 * --------------------------------------------------------------------------
-* Code 128 is held from the start, so the launch at 511 ns is both the
-* untrimmed measurement and the bit 7 decision, read at the fall at 886 ns.
+* Code 128 is held from the start. The third launch (511 ns) is both the
+* untrimmed measurement and the bit 7 decision, read at the fall at 886 ns,
+* because the first launches run ahead of the falling edge that every later
+* launch meets in the line.
 * Each later bit is set at a fall of ref and read two periods on (bits 6
 * and 5 three periods), so the launch that it decides comes 125 ns after
 * the change, with the bias settling that this leaves.
@@ -79,9 +81,9 @@ let code     = 128
 let weight   = 128
 let decided  = 0
 let launchuntrimmed = 11n + 2*period
-let launchtrimmed   = 11n + 21*period
+let launchtrimmed   = 11n + 20*period
 stop when time > 886n
-tran 0.2n 5760n
+tran 1n 5480n
 foreach readfall 3 6 9 11 13 15 17 19
   let timenow = time[length(time)-1]
   let decision = v(dec)[length(time)-1]
@@ -116,7 +118,7 @@ foreach readfall 3 6 9 11 13 15 17 19
   alter vtrim6 dc = $&bit6
   alter vtrim7 dc = $&bit7
   delete all
-  if weight >= 16
+  if weight >= 32
     if weight <= 64
       let nextread = firstfall + ($readfall + 3)*period
     else
@@ -136,7 +138,7 @@ end
 * --------------------------------------------------------------------------
 let half = v(vdd)[0]/2
 let stepideal = 31.25n
-let errors = vector(36)
+let errors = 0*vector(36)
 let launches = vector(2)
 let launches[0] = launchuntrimmed
 let launches[1] = launchtrimmed
@@ -183,7 +185,7 @@ while which < 2
     end
     let tap = tap + 1
   end
-  let worst[which] = max(abs(errors[18*which,18*which+17]))
+  let worst[which] = vecmax(abs(errors[18*which,18*which+17]))
   let which = which + 1
 end
 
@@ -206,8 +208,8 @@ let tap = 1
 while tap <= 8
   let riseerror = errors[18 + tap]
   let fallerror = errors[27 + tap]
-  echo "tap$&tap""_rise_error_ns = $&riseerror"
-  echo "tap$&tap""_fall_error_ns = $&fallerror"
+  echo "tap{$&tap}_rise_error_ns = $&riseerror"
+  echo "tap{$&tap}_fall_error_ns = $&fallerror"
   let tap = tap + 1
 end
 .endc

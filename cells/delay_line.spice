@@ -36,6 +36,10 @@ xnsecond  tap   mid   vss  vss sg13_lv_nmos w=1u   l=0.13u
 xfirst    in    inner pbias nbias vdd vss delay_half
 xsecond   inner out   pbias nbias vdd vss delay_half
 xbuffer   out   tap   vdd   vss delay_tap_buffer
+
+* The inner node gets a buffer too. Its input load then equals that of the
+* stage output, so the rising and falling edges see the same two ramps.
+xbalance  inner spare vdd   vss delay_tap_buffer
 .ends delay_stage
 
 * ----------------------------------------------------------------------------
