@@ -8,13 +8,14 @@
 .param skip_level = 4
 .param period     = 250n
 .param release    = {2*period}
-.param code0_on   = {30*period}
-.param code0_off  = {36*period}
-.param code4_set  = {42*period}
-.param code4_off  = {48.5*period}
-.param code7_set  = {54.5*period}
-.param code7_off  = {76*period}
-.param stop_time  = {78*period}
+.param code0_on   = {24*period}
+.param code0_off  = {33*period}
+.param code4_set  = {36*period}
+.param code4_on   = {39*period}
+.param code4_off  = {42*period}
+.param code7_set  = {45*period}
+.param code7_on   = {48*period}
+.param stop_time  = {67*period}
 .param edge       = 5n
 
 * supplies
@@ -34,8 +35,8 @@ cbias ibias 0 1p
 vrst   rst_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})
 rrst   rst_source rst_n 1k
 ven    en_source 0 pwl(0 0 {code0_on} 0 {code0_on+edge} {vdd} {code0_off} {vdd} {code0_off+edge} 0
-+                      {code4_set+period/2} 0 {code4_set+period/2+edge} {vdd} {code4_off} {vdd} {code4_off+edge} 0
-+                      {code7_set+period/2} 0 {code7_set+period/2+edge} {vdd} {code7_off} {vdd} {code7_off+edge} 0)
++                      {code4_on} 0 {code4_on+edge} {vdd} {code4_off} {vdd} {code4_off+edge} 0
++                      {code7_on} 0 {code7_on+edge} {vdd})
 ren    en_source en 1k
 vph0   phase0_source 0 pwl(0 0 {code7_set} 0 {code7_set+edge} {vdd})
 rph0   phase0_source phase0 1k

@@ -9,10 +9,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gate_timing  # noqa: E402
 from waveform import WaveformError, edges, level_at, read_wrdata, rising, wave  # noqa: E402
 
 PHASES = 8
 GATES = ("xdut.pa", "xdut.na", "xdut.pb", "xdut.nb")
+LEGS = (("xdut.pa", "xdut.na"), ("xdut.pb", "xdut.nb"))
 FIRED_WINDOW = 15
 PERIOD_GUARD = 20e-9
 
@@ -157,6 +159,17 @@ def stray_edges(waves, period, cal_done):
     return early, stray
 
 
+def longest_overlap(waves):
+    """Longest time that both devices of one bridge leg conduct, in seconds."""
+    time = waves["time"]
+    vddh = wave(waves, "vddh")
+    longest = 0.0
+    for pgate, ngate in LEGS:
+        timing = gate_timing.leg_timing(time, wave(waves, pgate), wave(waves, ngate), vddh)
+        longest = max([longest] + timing["overlaps"])
+    return longest
+
+
 def supply_current(waves, period, after, code):
     """Mean 1.2 V current over whole periods at one phase code, in amperes."""
     time = waves["time"]
@@ -184,6 +197,7 @@ def main(run_folder):
     fraction, count = fired_fraction(waves, period, cal_done, PHASES - 1)
     early, stray = stray_edges(waves, period, cal_done)
     idd = supply_current(waves, period, cal_done, PHASES - 1)
+    overlap = longest_overlap(waves)
 
     figures = {
         "cal_periods": cal_periods,
@@ -191,6 +205,7 @@ def main(run_folder):
         "fired_count": count,
         "fired_error": abs(fraction - (PHASES - level) / PHASES),
         "idd_ua": idd * 1e6,
+        "overlap_ns": overlap * 1e9,
         "skip_edges": stray,
         "early_edges": early,
     }

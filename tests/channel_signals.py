@@ -5,7 +5,7 @@
 import numpy as np
 
 PERIOD = 250e-9
-STEP = 0.5e-9
+STEP = 0.25e-9
 EDGE = 1e-9
 VDD = 1.2
 VDDH = 3.3
@@ -22,13 +22,28 @@ def render(time, transitions, start, high):
     return level
 
 
+def leg_gates(output_edges, dead):
+    """Gate transitions of one leg whose output rises and falls at output_edges.
+
+    The nMOS gate falls dead before the pMOS gate, and the pMOS gate rises dead
+    before the nMOS gate, each 1 ns ahead of the output.
+    """
+    pgate, ngate = [], []
+    for rise, fall in zip(output_edges[0::2], output_edges[1::2]):
+        pgate += [rise - 1e-9, fall - 1e-9 - dead]
+        ngate += [rise - 1e-9 - dead, fall - 1e-9]
+    return pgate, ngate
+
+
 def build(code_errors=None, fired=None, level=4, stray_gate=None, cal_done_period=11,
-          periods=40):
+          periods=40, dead=2e-9):
     """Waveforms of a channel run.
 
     code_errors maps a phase code to a timing error (s) added to its bridge edges.
     fired maps a period number to its phase code, for every fired period.
     stray_gate adds one gate pulse at that time.
+    dead is the gate delay between the two devices of a leg; below about 0.76 ns
+    their conduction overlaps by 0.758 ns less dead.
     """
     code_errors = code_errors or {}
     time = np.arange(0.0, periods * PERIOD, STEP)
@@ -54,8 +69,8 @@ def build(code_errors=None, fired=None, level=4, stray_gate=None, cal_done_perio
     phase1 = [code7_from]
     phase2 = [code4_from]
 
-    gates_a = [instant - 1e-9 for instant in outp]
-    gates_b = [instant - 1e-9 for instant in outn]
+    pgate_a, ngate_a = leg_gates(outp, dead)
+    pgate_b, ngate_b = leg_gates(outn, dead)
     stray = [] if stray_gate is None else [stray_gate, stray_gate + 5e-9]
 
     waves = {
@@ -74,10 +89,10 @@ def build(code_errors=None, fired=None, level=4, stray_gate=None, cal_done_perio
         "skip2": np.full_like(time, VDD * ((level >> 2) & 1)),
         "outp": render(time, outp, False, VDDH),
         "outn": render(time, outn, False, VDDH),
-        "xdut.pa": render(time, gates_a, True, VDDH),
-        "xdut.na": render(time, sorted(gates_a + stray), True, VDDH),
-        "xdut.pb": render(time, gates_b, True, VDDH),
-        "xdut.nb": render(time, gates_b, True, VDDH),
+        "xdut.pa": render(time, pgate_a, True, VDDH),
+        "xdut.na": render(time, sorted(ngate_a + stray), True, VDDH),
+        "xdut.pb": render(time, pgate_b, True, VDDH),
+        "xdut.nb": render(time, ngate_b, True, VDDH),
         "i(vdd)": np.full_like(time, -150e-6),
     }
     return waves

@@ -39,6 +39,7 @@ def test_clean_channel(tmp_path):
     assert found["skip_edges"] == 0
     assert found["early_edges"] == 0
     assert found["idd_ua"] == pytest.approx(150.0, rel=1e-3)
+    assert found["overlap_ns"] == 0.0
 
 
 def test_phase_error_sign_and_size(tmp_path):
@@ -114,3 +115,10 @@ def test_no_calibration_fails(tmp_path):
     signals.write(str(tmp_path / "channel.dat"), waves)
     with pytest.raises(WaveformError):
         channel_post.main(str(tmp_path))
+
+
+def test_overlap_length(tmp_path):
+    found = figures(tmp_path, signals.build(dead=-1e-9))
+    assert found["overlap_ns"] == pytest.approx(1.758, abs=0.02)
+    doubled = figures(tmp_path, signals.build(dead=-2.5e-9))
+    assert doubled["overlap_ns"] == pytest.approx(3.258, abs=0.02)
