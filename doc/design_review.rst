@@ -1,0 +1,155 @@
+.. ===========================================================================
+.. design_review.rst  findings of the plan review and their status
+.. ===========================================================================
+
+Design review
+=============
+
+1 Findings of the plan review
+-----------------------------
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. The table below holds each finding with its
+failing case, severity, fix, the test or run that covers it, and whether that
+has run on the current circuit. A covering run that is not built yet is listed
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and run
+   * - DR1
+     - Tap 0 buffered the sharp line input while taps 1 to 8 buffered slow
+       ramps, so every ramp-fed tap carried an offset that the search could
+       not see.
+     - serious
+     - A lead stage identical to the other eight drives tap 0 through the same
+       buffer and load.
+     - Trim bench, each tap's rising and falling error at nominal: run at tt,
+       ss_cold and ff_hot. Not run at sf and fs. Channel phase error on both
+       bridge edges: run at tt.
+   * - DR2
+     - A stretched ref period or an out-of-range code ended the search at a
+       wrong or rail code, and cal_done still rose.
+     - serious
+     - An end check (see case R2.1 below). A rail code or a failed check
+       restarts the search with cal_done low.
+     - Self-checking Icarus bench with dec forced low, forced high and
+       alternating, and ref stretched in each launch, on RTL and netlist: run,
+       0 failures. The model's line delay beyond the range: not built.
+   * - DR3
+     - The trim-range crossings were taken the wrong way round, and the
+       bench's 1 Mohm beside ibias was left out.
+     - serious
+     - Crossings corrected, range sized with the bench's ibias source.
+     - Trim bench at ff, wcs, 1.32 V, 70 C and at ss, bcs, 1.08 V, 0 C:
+       not run.
+   * - DR4
+     - With vddh before vdd the cross-coupled shifters pulled the legs up,
+       giving gate edges before calibration.
+     - serious
+     - A vddh-domain hold keeps both legs low until vdd is present.
+     - Driver power-up bench, vddh before and after vdd: run at tt, ss_cold
+       and ff_hot, 0 edges and 0 ns overlap. With the hold removed by hand the
+       same bench counts 2 edges.
+   * - DR5
+     - rst_n mid A half let two more periods fire, and with ref stopped
+       gate_b held leg B on.
+     - serious
+     - rst_n clears the carrier-domain synchroniser and gate registers at
+       once, with a synchronised release.
+     - Fire-path bench with rst_n asserted mid A half: see section 3. The
+       cases with the flip-flops started at 1 and with ref stopped: not built.
+   * - DR6
+     - A runt on the carrier could leave the LFSR in 0000, and a code change
+       could land in a fired period.
+     - major
+     - The LFSR is held at its seed while the fire enable is low, and its
+       feedback leaves 0000. Codes change only after en has been low for
+       6 periods.
+     - skip_gen started at 0000: run at tt, leaves it in 1 period. The code
+       change just after a tap 0 edge during the en-low latency: not built.
+   * - DR7
+     - The dead-time floor was set at ff_hot, though the thick-oxide chain is
+       fastest at 0 C.
+     - major
+     - A floor of 1.3 ns at ff, 0 C and a ceiling of 5 ns at ss, 70 C, as
+       rows of the project's own.
+     - Driver bench at ff_hot with 0 C and at ss_cold with 70 C: run. sf and
+       fs at 0 C: run once by hand, not in CI.
+   * - DR8
+     - With cal_ctrl as kit cells the channel deck held about 2,700 PSP
+       instances, and CI could not finish.
+     - serious
+     - cal_ctrl in d_cosim behind kit buffers, a channel run of about
+       60 periods, faults aimed at short benches.
+     - CPU time of each run at tt in the record of CPU time. The channel
+       misses its 10 minute aim (see that record). The channel with cal_ctrl
+       as kit cells is the make target channel-gates.
+   * - DR9
+     - The bias settling left up to 0.8 LSB at the bit 6 decision.
+     - major
+     - Bits 6 and 5 take three periods, and the bias settles to a quarter LSB
+       before each launch.
+     - Built into cal_ctrl and the trim bench's schedule. The bias residual
+       at each launch is not printed yet. idd_ua of the channel at tt: run.
+   * - DR10
+     - The transducer's ring-down bows the charge curve to an 8.3 %
+       residue against the 5 % of a stretch row.
+     - minor
+     - None that keeps the row.
+     - Power bench over the eight levels: not built.
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R2.1
+     - The end check had no tolerance. A code near a boundary, read slow
+       during the search while the bias still settled and fast when settled,
+       restarted the search for ever.
+     - The end check requires code c - 1 to read slow and c + 2 to read fast,
+       then returns to c. A code wrong by one LSB stays well inside the step
+       limit.
+     - Self-checking Icarus bench, boundary case: run, 0 failures. Fixed.
+   * - R2.2
+     - The trim aligns only the rising edge of tap 8. The falling edge uses
+       the other starved device of each half, so its mismatch adds up
+       separately, and eight samples can pass while some channels miss.
+     - Budget the falling edge on its own, with the stage mismatch of each
+       edge near 0.25 % at one sigma.
+     - Trim bench prints the falling error of each tap. See section 3.
+
+3 Results of the covering runs
+------------------------------
+
+The figures below come from `signoff sim` on the schematic, one bench at one
+corner, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Figure
+     - Result
+   * - trim, tt, nominal and 8 samples
+     - tap_error_ns
+     - 0.48 to 1.15 ns, falling edges included
+   * - skip_gen_seed, tt
+     - lfsr_exit_periods
+     - 1

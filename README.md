@@ -1,0 +1,70 @@
+# alpen-beam
+
+alpen-beam is one transmit channel of a 2D phased-array ultrasound
+neuromodulation chip on IHP SG13G2. A current-starved delay line, trimmed at
+start-up by an 8-bit current DAC and a bang-bang successive-approximation
+search, gives eight phases of the 4 MHz carrier, 31.25 ns apart. Pseudo-random
+pulse skipping sets pressure and power, and a 3.3 V full bridge drives a
+Butterworth-Van Dyke model of the transducer.
+
+## 1 Block diagram
+
+```
+            ibias    trim[7:0]             cal_done
+              |         ^                     ^
+              v         |                     |
+  ref --+--> dtc_core --+--> taps 0..8 --> phase_detector --dec--> cal_ctrl <-- rst_n, en
+        |   (trim_dac,    |                                          |
+        |    delay_line)  |                                       fire_en
+        |                 v                                          v
+        |              tap_mux <-- phase[2:0]          skip[2:0] --> skip_gen <-- rst_n
+        |                 |                                          ^  |
+        |                 +-------------- carrier -------------------+  | drive_a, drive_b
+        +--> cal_ctrl (ref_clk)                                         v
+                                                                   gate_driver --> hbridge --> outp, outn
+                                                                   (1.2 V to 3.3 V)   (3.3 V)
+```
+
+| Block          | File                      | Function                                              |
+|----------------|---------------------------|-------------------------------------------------------|
+| trim_dac       | cells/trim_dac.spice      | base current plus code times one LSB, cascoded        |
+| delay_line     | cells/delay_line.spice    | lead stage and eight starved stages, taps 0 to 8      |
+| dtc_core       | cells/dtc_core.spice      | delay line with its trim DAC                          |
+| phase_detector | cells/phase_detector.spice| StrongARM latch, tap 8 against tap 0, then SR latch   |
+| tap_mux        | cells/tap_mux.spice       | carrier from the tap that phase[2:0] selects          |
+| cal_ctrl       | rtl/cal_ctrl.sv           | trim search, end check and fire gate                  |
+| skip_gen       | cells/skip_gen.spice      | LFSR, skip decode and gate registers in kit cells     |
+| gate_driver    | cells/gate_driver.spice   | level shifters, dead time and power-up hold           |
+| hbridge        | cells/hbridge.spice       | full bridge of thick-oxide MOS                        |
+| alpen_beam     | cells/alpen_beam.spice    | the channel, for benches                              |
+
+In the channel benches cal_ctrl runs as its synthesised netlist of kit cells in
+Icarus, through ngspice's d_cosim, behind kit buffer cells at every pin.
+
+## 2 Results
+
+The table below gives the figures of the channel on the schematic with wire
+loads. Each figure names the run that made it. None comes from an extraction
+or from the model, which are not built yet.
+
+RESULTS_TABLE
+
+The waveforms of the channel run at typical are in doc/channel_tt.png.
+
+## 3 Use
+
+`make` builds the logic (synthesis to kit cells with Yosys and read_slang, and
+the Icarus images). `make check` runs the tests of the project's measurement
+scripts and the logic benches, and is the command that CI calls.
+
+    make check          # tests
+    make channel-typ    # channel at typical, then doc/channel_tt.png
+
+The benches are judged by `signoff`, a sign-off command that this project
+needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs `signoff run` on each configuration in signoff/, and what
+is not met yet is listed, with its reason, in signoff/pending.
+
+The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys
+with read_slang and Python 3 with NumPy and pytest (matplotlib for the plot).
+$PDK_ROOT must hold ihp-sg13g2.
