@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/alpen_beam.toml
 export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
 .PHONY: all check check-python channel-typ signoff clean
@@ -23,8 +23,9 @@ check-python:
 
 # channel at typical, with its waveform plot
 channel-typ: all
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt doc/channel_tt.png
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at skip_level=4
+	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt_skip_level_4 \
+	  doc/channel_tt.png
 
 # sign-off of every configuration
 signoff: all

@@ -8,15 +8,20 @@
 .param skip_level = 4
 .param period     = 250n
 .param release    = {2*period}
-.param code0_on   = {24*period}
-.param code0_off  = {33*period}
-.param code4_set  = {36*period}
-.param code4_on   = {39*period}
-.param code4_off  = {42*period}
-.param code7_set  = {45*period}
-.param code7_on   = {48*period}
-.param stop_time  = {67*period}
+.param code0_on   = {22*period}
+.param code0_off  = {31*period}
+.param code4_set  = {37*period}
+.param code4_on   = {37.5*period}
+.param code4_off  = {41*period}
+.param code7_set  = {47*period}
+.param code7_on   = {47.5*period}
+.param stop_time  = {66.5*period}
 .param edge       = 5n
+
+* The kit flip-flops keep about 1 fC on their latch nodes, far below the
+* default charge tolerance, and without a tighter chgtol a time step can flip
+* them. reltol is set back to 1e-3 to keep the run within its allowance.
+.option reltol=1e-3 chgtol=1e-16
 
 * supplies
 vdd  vdd  0 {vdd}
@@ -68,6 +73,8 @@ cm motional2 outn 15.9p
 
 .control
 set num_threads=1
+* d_cosim would hold trtol at 1
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

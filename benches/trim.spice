@@ -82,10 +82,20 @@ let weight   = 128
 let decided  = 0
 let launchuntrimmed = 11n + 2*period
 let launchtrimmed   = 11n + 20*period
+let finish   = 5480n
+* Hold the step to 0.25 ns, which keeps the tap errors within 0.02 ns of
+* those at 0.05 ns. The slow ramps otherwise let it grow to 1 ns; that puts
+* tap 8 0.3 ns off, and a long step into a tap 0 edge can fail in a way
+* that no smaller retry recovers from, which ends the transient.
 stop when time > 886n
-tran 1n 5480n
+tran 1n $&finish 0 0.25n
 foreach readfall 3 6 9 11 13 15 17 19
   let timenow = time[length(time)-1]
+  let readtime = firstfall + $readfall*period
+  if timenow < readtime
+    echo "error: transient stopped at $&timenow, before the read at $&readtime"
+    quit 1
+  end
   let decision = v(dec)[length(time)-1]
   let supply = v(vdd)[length(time)-1]
   if decision > 0.8*supply
@@ -131,6 +141,11 @@ foreach readfall 3 6 9 11 13 15 17 19
     stop when time > $&nextread
   end
   resume
+end
+let timenow = time[length(time)-1]
+if timenow < finish - 1n
+  echo "error: transient stopped at $&timenow, before its end at $&finish"
+  quit 1
 end
 
 * --------------------------------------------------------------------------

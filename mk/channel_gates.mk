@@ -25,7 +25,7 @@ $(GATES_BUILD)/run.sp: $(GATES_BUILD)/cal_ctrl_gates.spice benches/channel.spice
 	  > $(GATES_BUILD)/alpen_beam.spice
 	sed 's#^\.include \.\./cells/alpen_beam\.spice#.include alpen_beam.spice#' benches/channel.spice \
 	  > $(GATES_BUILD)/channel.spice
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GATES_BUILD)/.spiceinit
+	sed 's#$$PDK_ROOT/$$PDK#$(PDK_ROOT)/ihp-sg13g2#g' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(GATES_BUILD)/.spiceinit
 	printf '%s\n' \
 	  '* channel at tt, cal_ctrl as kit cells' \
 	  '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' \

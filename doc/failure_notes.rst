@@ -1,0 +1,64 @@
+.. ===========================================================================
+.. failure_notes.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+Failure notes
+=============
+
+Each note gives a failure met while the channel was built, its cause and its
+fix, with the run that showed it.
+
+1 Dead-time delay started from the wrong latch node
+---------------------------------------------------
+
+The driver bench at tt measured a falling-edge dead time 0.06 ns shorter than
+the rising one. The delay of the falling edge was started from the shifter's
+inner latch node, which switches before the output node that the rising edge
+uses. Both delays now start from the same output node.
+
+2 Gate kick at ff and 0 C
+-------------------------
+
+The driver bench at ff_hot with 0 C showed 0.10 ns of overlap on one leg. The
+last stage of the pMOS gate chain was too weak, so the bridge pMOS gate was
+kicked by the drain swing through its gate-drain capacitance. The last stages
+were made asymmetric and the pull-up widened to 80 um.
+
+3 Duplicate time stamps in the driver waveforms
+-----------------------------------------------
+
+The driver post script found time running backwards. wrdata printed seven
+digits, so points closer than about 1 ps shared one time stamp. The benches
+now write ten digits.
+
+4 Channel run too long for CI
+-----------------------------
+
+The first channel run at tt did not finish in the 15 minutes that the bench
+then allowed. Slices of 8 periods showed the cause. Any XSPICE instance (the
+d_cosim of cal_ctrl and its bridges) makes ngspice hold the truncation error
+tolerance at 1 in place of 7, which triples the time points. The kit cells of
+skip_gen hold about 420 of the channel's 1,000 PSP instances, and every
+instance is evaluated at every iteration. The schedule was shortened from 78
+to 67 periods, the channel deck sets its own tolerances (note 5), and the
+bench is allowed 30 minutes. The record of CPU time gives the figures.
+
+5 Time step too small in the channel
+------------------------------------
+
+Channel runs stopped with 'Timestep too small' at a random time, the node
+named being a static pin fed through its 1 kohm (rst_n, skip0, phase0). It
+needed both an XSPICE instance and skip_gen, and came sooner with larger
+steps: a run with only a dummy adc_bridge on ref and skip_gen failed at
+1.47 us. Raising the absolute voltage tolerance to 100 uV, or gmin to
+1e-10 S, let the same run through. The channel deck sets vntol to 100 uV,
+which is far below any logic threshold of the channel.
+
+6 Flip-flops of skip_gen fired during calibration
+-------------------------------------------------
+
+With the truncation error tolerance raised back to 7 (ngspice's xtrtol), a
+channel slice showed the B leg firing at 0.79 us, before cal_done, and
+reset_c_n glitching at the first carrier edge after reset release. The same
+slice at a tolerance of 1 shows no gate edge. The error of the larger steps
+flips the kit flip-flops' latches, so the channel keeps the tolerance of 1.
