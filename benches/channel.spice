@@ -5,6 +5,10 @@
 
 .include ../cells/alpen_beam.spice
 
+* schedule
+* Firing runs on for about four periods after en falls, so each code changes
+* only after en has been low for 6 periods. en rises before cal_done so that
+* the fire gate is exercised.
 .param skip_level = 4
 .param period     = 250n
 .param release    = {2*period}

@@ -83,10 +83,10 @@ let decided  = 0
 let launchuntrimmed = 11n + 2*period
 let launchtrimmed   = 11n + 20*period
 let finish   = 5480n
-* Hold the step to 0.25 ns, which keeps the tap errors within 0.02 ns of
+* Hold the step to 0.25 ns, which keeps the tap errors within 0.04 ns of
 * those at 0.05 ns. The slow ramps otherwise let it grow to 1 ns; that puts
-* tap 8 0.3 ns off, and a long step into a tap 0 edge can fail in a way
-* that no smaller retry recovers from, which ends the transient.
+* them up to 0.5 ns off, and a long step into a tap 0 edge can fail in a
+* way that no smaller retry recovers from, which ends the transient.
 stop when time > 886n
 tran 1n $&finish 0 0.25n
 foreach readfall 3 6 9 11 13 15 17 19

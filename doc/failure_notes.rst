@@ -43,22 +43,19 @@ instance is evaluated at every iteration. The schedule was shortened from 78
 to 67 periods, the channel deck sets its own tolerances (note 5), and the
 bench is allowed 30 minutes. The record of CPU time gives the figures.
 
-5 Time step too small in the channel
-------------------------------------
+5 Flip-flops of skip_gen flipped between clock edges
+----------------------------------------------------
 
-Channel runs stopped with 'Timestep too small' at a random time, the node
-named being a static pin fed through its 1 kohm (rst_n, skip0, phase0). It
-needed both an XSPICE instance and skip_gen, and came sooner with larger
-steps: a run with only a dummy adc_bridge on ref and skip_gen failed at
-1.47 us. Raising the absolute voltage tolerance to 100 uV, or gmin to
-1e-10 S, let the same run through. The channel deck sets vntol to 100 uV,
-which is far below any logic threshold of the channel.
-
-6 Flip-flops of skip_gen fired during calibration
--------------------------------------------------
-
-With the truncation error tolerance raised back to 7 (ngspice's xtrtol), a
-channel slice showed the B leg firing at 0.79 us, before cal_done, and
-reset_c_n glitching at the first carrier edge after reset release. The same
-slice at a tolerance of 1 shows no gate edge. The error of the larger steps
-flips the kit flip-flops' latches, so the channel keeps the tolerance of 1.
+Channel runs showed a B-leg pulse during calibration, before cal_done, and
+stopped later with 'Timestep too small', the node named being a static pin fed
+through its 1 kohm (rst_n, skip0, phase0). A run saving every node showed
+fire_meta, fire_c and gate_b of skip_gen rising together within one time step
+of 0.38 ns at 2.65 us, with no carrier edge near. The kit flip-flops keep
+about 1 fC on their latch nodes, while the default charge tolerance of the
+truncation error is 10 fC, so the time step was never held back there and the
+solver could land on the other state of a latch. Raising vntol to 100 uV or
+gmin to 1e-10 S only moved the failure. The channel deck sets chgtol to
+1e-16 C, with which the same slices run to their end with no gate edge before
+cal_done and the whole channel meets its rows at tt. The other benches keep
+the project's options (reltol 1e-4), and their flip-flops gave the expected
+counts (skip_gen_seed, fire_path).

@@ -1,0 +1,83 @@
+.. ===========================================================================
+.. cpu_time.rst  CPU time of the benches and of CI
+.. ===========================================================================
+
+CPU time
+========
+
+1 Runs at typical
+-----------------
+
+Every run uses one ngspice thread. The times below are CPU time of one run at
+tt, taken from `signoff sim` on this machine (8 cores, other runs beside it)
+with the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench
+     - CPU time
+     - Note
+   * - channel, 66.5 periods
+     - about 27 min
+     - 67,362 time points at skip level 4 and 71,544 at level 0. The aim of
+       10 minutes is missed (section 2).
+   * - trim, one sample
+     - about 1.7 min
+     - within the aim of 2 minutes
+   * - driver
+     - about 45 s
+     -
+   * - fire_path
+     - about 3.4 min
+     -
+   * - skip_gen_seed
+     - about 1.7 min
+     -
+
+2 The channel against its aim
+-----------------------------
+
+The review's budget aims at 10 minutes for a channel run of about
+60 periods. Three attempts were recorded on slices of the first 8 periods at
+tt, each run to its end with the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Attempt
+     - CPU time
+     - Result
+   * - project options (gear, reltol 1e-4); XSPICE holds trtol at 1
+     - 292 s
+     - 36 s a period; not run to the end
+   * - reltol 1e-3, trtol 1
+     - 141 s
+     - a spurious B-leg pulse during calibration in a longer run, and
+       'Timestep too small' at 13.3 us
+   * - reltol 1e-3, trtol 7 (xtrtol)
+     - 64 s
+     - flip-flops of skip_gen flip between clock edges; stops at 1.6 us
+   * - reltol 1e-3, trtol 7, chgtol 1e-16
+     - 169 s
+     - correct; the setting of the channel deck
+
+The cost is set by about 1,000 PSP instances, all evaluated at every
+iteration, and by the delay line, which has a stage switching at almost every
+instant of a period. On slices at a trtol of 1, removing the bridge changed
+the time by 1 %, removing the driver as well by 4 %, and removing skip_gen
+(about 420 of the instances) as well cut it from 136 s to 57 s. The d_cosim
+costs through the trtol of 1 that any XSPICE instance imposes: a slice without
+skip_gen went from 1,642 to 4,525 time points when only a dummy adc_bridge was
+added. The channel therefore stays above its aim. The bench is allowed
+30 minutes, and the gap is listed in signoff/pending.
+
+3 Channel with cal_ctrl as kit cells
+------------------------------------
+
+`make channel-gates` runs the channel deck at tt with cal_ctrl as its
+synthesised netlist of 180 kit cells. It is not part of CI.
+
+CHANNEL_GATES_RESULT
