@@ -24,8 +24,9 @@ with the bench named.
      - 67,362 time points at skip level 4 and 71,544 at level 0. The aim of
        10 minutes is missed (section 2).
    * - trim, one sample
-     - about 1.7 min
-     - within the aim of 2 minutes
+     - about 2.5 min
+     - 148 s at tt. The aim of 2 minutes is missed since the step limit of
+       0.25 ns (failure notes, section 6); it was 1.7 min before.
    * - driver
      - about 45 s
      -

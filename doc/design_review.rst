@@ -148,8 +148,31 @@ corner, unless a row says otherwise.
      - Figure
      - Result
    * - trim, tt, nominal and 8 samples
-     - tap_error_ns
-     - 0.48 to 1.15 ns, falling edges included
+     - tap_error_ns, rising and falling edges
+     - 0.45 to 1.46 ns
+   * - trim, ff_hot, nominal and 8 samples
+     - tap_error_ns, rising and falling edges
+     - 0.57 to 1.33 ns
+   * - channel, tt, levels 4 and 0
+     - phase_error_ns, both bridge edges
+     - 1.17 ns and 1.20 ns
+   * - channel, tt, level 0
+     - idd_ua
+     - 116 uA
+   * - driver_powerup, tt, ss_cold and ff_hot
+     - powerup_edges, powerup_overlap_ns
+     - 0 and 0 ns at each corner
+   * - fire_path, tt, ss_cold and ff_hot
+     - reset_edges, reset_overlap_ns
+     - 0 and 0 ns at each corner; the active leg is at rest 5.8 ns after
+       rst_n at tt
    * - skip_gen_seed, tt
      - lfsr_exit_periods
      - 1
+   * - driver, ff_hot at 0 C and ss_cold at 70 C
+     - dead_time_ns, dead_time_max_ns
+     - 1.53 ns and 3.99 ns
+
+Case R2.2 stays open. The falling edges are inside every tap error above, but
+eight samples a corner cannot show the three-sigma tail that the case
+computes, and no separate budget of the falling edge has been run.

@@ -59,3 +59,14 @@ gmin to 1e-10 S only moved the failure. The channel deck sets chgtol to
 cal_done and the whole channel meets its rows at tt. The other benches keep
 the project's options (reltol 1e-4), and their flip-flops gave the expected
 counts (skip_gen_seed, fire_path).
+
+6 Trim bench stopped at ff_hot
+------------------------------
+
+One mismatch sample of the trim bench at ff_hot stopped with 'Timestep too
+small' at 921 ns, where a falling edge reaches tap 0, and another at 3.54 us.
+No node ran away. The step into the edge had grown to 0.55 ns on the slow
+ramps, and no smaller retry converged. The same long steps put the tap errors
+up to 0.5 ns off those at a 0.05 ns limit. The bench now limits the step to
+0.25 ns, which keeps the tap errors within 0.04 ns of the finer runs, and it
+stops with an error when the transient ends before a decision is read.

@@ -13,6 +13,8 @@ BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benche
 sys.path.insert(0, BENCHES)
 import fire_path_post  # noqa: E402
 import gate_timing  # noqa: E402
+import damage  # noqa: E402
+from damage import spoil  # noqa: E402
 
 POST = os.path.join(BENCHES, "fire_path_post.py")
 
@@ -234,21 +236,14 @@ def test_missing_folder_fails(tmp_path):
     assert failed(result)
 
 
-@pytest.mark.parametrize("damage", ["garbled", "truncated", "column", "empty"])
+@pytest.mark.parametrize("damage", damage.KINDS)
 def test_damaged_file_fails(tmp_path, damage):
     columns = clean()
     if damage == "column":
         del columns["v(nb)"]
     path = tmp_path / fire_path_post.WAVEFORMS
     write_wrdata(path, columns)
-    lines = path.read_text().splitlines()
-    if damage == "garbled":
-        lines[5000] = lines[5000].replace("e", "x", 1)
-    elif damage == "truncated":
-        lines[5000] = lines[5000].rsplit(" ", 1)[0]
-    elif damage == "empty":
-        lines = []
-    path.write_text("\n".join(lines) + "\n")
+    spoil(path, damage, 5000)
     assert failed(run_post(tmp_path))
 
 

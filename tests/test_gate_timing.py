@@ -12,6 +12,8 @@ import pytest
 BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
 sys.path.insert(0, BENCHES)
 import gate_timing  # noqa: E402
+import damage  # noqa: E402
+from damage import spoil  # noqa: E402
 
 VDDH = 3.3
 RAMP = 0.2e-9
@@ -207,21 +209,14 @@ def test_missing_file_fails(tmp_path):
     assert "dead_time_ns" not in result.stdout
 
 
-@pytest.mark.parametrize("damage", ["garbled", "column", "truncated", "empty"])
+@pytest.mark.parametrize("damage", damage.KINDS)
 def test_damaged_file_fails(tmp_path, damage):
     path = tmp_path / "gates.txt"
     columns = columns_for((2.0e-9, 3.0e-9), (2.0e-9, 3.0e-9))
     if damage == "column":
         del columns["v(nb)"]
     write_wrdata(path, columns)
-    lines = path.read_text().splitlines()
-    if damage == "garbled":
-        lines[100] = lines[100].replace("e", "x", 1)
-    elif damage == "truncated":
-        lines[200] = lines[200].rsplit(" ", 1)[0]
-    elif damage == "empty":
-        lines = []
-    path.write_text("\n".join(lines) + "\n")
+    spoil(path, damage, 100)
     result = run_command(str(path))
     assert result.returncode != 0
     assert "dead_time_ns" not in result.stdout
