@@ -25,6 +25,8 @@
 * The kit flip-flops keep about 1 fC on their latch nodes, far below the
 * default charge tolerance, and without a tighter chgtol a time step can flip
 * them. reltol is set back to 1e-3 to keep the run within its allowance.
+* Steps are held to 1 ns, because a longer step at ff_hot failed in a way
+* that no smaller retry recovered from.
 .option reltol=1e-3 chgtol=1e-16
 
 * supplies
@@ -73,7 +75,7 @@ cm motional2 outn 15.9p
 .save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 +     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
 +     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
-.tran 0.5n {stop_time} 0 2n
+.tran 0.5n {stop_time} 0 1n
 
 .control
 set num_threads=1

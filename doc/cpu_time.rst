@@ -21,8 +21,10 @@ with the bench named.
      - Note
    * - channel, 66.5 periods
      - about 27 min
-     - 67,362 time points at skip level 4 and 71,544 at level 0. The aim of
-       10 minutes is missed (section 2).
+     - step limit 2 ns; 67,362 time points at skip level 4 and 71,544 at
+       level 0. ss_cold took about 36 minutes, and ff_hot with the step limit
+       of 1 ns that the deck now has 23.5 minutes. The aim of 10 minutes is
+       missed (section 2).
    * - trim, one sample
      - about 2.5 min
      - 148 s at tt. The aim of 2 minutes is missed since the step limit of

@@ -70,3 +70,13 @@ ramps, and no smaller retry converged. The same long steps put the tap errors
 up to 0.5 ns off those at a 0.05 ns limit. The bench now limits the step to
 0.25 ns, which keeps the tap errors within 0.04 ns of the finer runs, and it
 stops with an error when the transient ends before a decision is read.
+
+7 Channel stopped at ff_hot
+---------------------------
+
+The channel at ff_hot stopped with 'Timestep too small' at 10.2 us, the node
+named being skip1, while tt and ss_cold ran to their end. Runs of the same
+deck with the step held to 1 ns and to 0.5 ns both ran to the end and met
+every row (phase error 0.50 ns and 0.86 ns). The channel deck now holds the
+step to 1 ns. The gap between the two phase errors shows that the figure is
+good to about 0.4 ns in this deck.
