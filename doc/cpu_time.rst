@@ -83,4 +83,40 @@ added. The channel therefore stays above its aim. The bench is allowed
 `make channel-gates` runs the channel deck at tt with cal_ctrl as its
 synthesised netlist of 180 kit cells. It is not part of CI.
 
-CHANNEL_GATES_RESULT
+Its operating point does not converge with the 180 kit cells, so the run
+ramps both supplies from zero over 20 ns with rst_n low and starts from zero
+(uic). It was run once, with the deck's step limit of 2 ns of that time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - cal_ctrl as kit cells
+     - cal_ctrl in d_cosim
+   * - CPU time
+     - 95 min (5,706 s)
+     - about 27 min
+   * - cal_periods
+     - 23.75
+     - 23.75
+   * - phase_error_ns
+     - 1.17
+     - 1.17
+   * - fired_error, level 4
+     - 0.033
+     - 0.033
+   * - idd_ua, level 4
+     - 117.6
+     - 115.7
+   * - overlap_ns, skip_edges
+     - 0, 0
+     - 0, 0
+   * - early_edges
+     - 4
+     - 0
+
+The four early edges of the kit-cell run are the four gates following the
+supply ramp at its start (pa and pb at 10 ns, na and nb at 16.5 ns), which
+leaves both legs in their low rest state. No gate moves after that until the
+first fired period.

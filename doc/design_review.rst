@@ -90,7 +90,8 @@ in signoff/pending.
        60 periods, faults aimed at short benches.
      - CPU time of each run at tt in the record of CPU time. The channel
        misses its 10 minute aim (see that record). The channel with cal_ctrl
-       as kit cells is the make target channel-gates.
+       as kit cells is the make target channel-gates, run once at tt in
+       95 minutes with the same calibration and phase error.
    * - DR9
      - The bias settling left up to 0.8 LSB at the bit 6 decision.
      - major
