@@ -72,6 +72,9 @@ Xload_b4  drive_b4  0  cparasitic  c=5f
 
 .save v(vdd) v(carrier) v(drive_a0) v(drive_b0) v(drive_a4) v(drive_b4)
 +     v(xlevel4.s0) v(xlevel4.s1) v(xlevel4.s2) v(xlevel4.s3) v(xlevel4.fire_c)
+* The kit flip-flops keep about 1 fC on their latch nodes, far below the
+* default charge tolerance, and a time step can otherwise flip them.
+.option chgtol=1e-16
 .tran 0.5n {stop_time} 0 1n
 
 * Only bit 0 takes the feedback, so the state leaves 0000 when s0 rises.

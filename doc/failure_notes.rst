@@ -80,3 +80,10 @@ deck with the step held to 1 ns and to 0.5 ns both ran to the end and met
 every row (phase error 0.50 ns and 0.86 ns). The channel deck now holds the
 step to 1 ns. The gap between the two phase errors shows that the figure is
 good to about 0.4 ns in this deck.
+
+8 LFSR bench stopped at ff_hot
+------------------------------
+
+The sign-off run of CI stopped the skip_gen_seed bench at ff_hot with
+'Timestep too small' at 1.27 us. Its deck now sets chgtol to 1e-16 C, as the
+channel's does (note 5), and the rerun at ff_hot leaves 0000 in 1 period.

@@ -47,26 +47,29 @@ The table below gives the figures of the channel on the schematic with wire
 loads. Each figure names the run that made it. None comes from an extraction
 or from the model, which are not built yet.
 
-| Row | Specification | Figure | Corner | Run |
+| Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
-| channel_tt, phase error after calibration | at most 2.5 ns | 1.17 ns | tt, level 4 | signoff sim, channel |
-| cal_time | at most 32 periods | 23.7 periods | tt | signoff sim, channel |
-| fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel |
-| idd_core | at most 300 uA | 116 uA | tt, level 0 | signoff sim, channel |
-| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt | signoff sim, channel |
-| step_mean | 30.94 to 31.56 ns | 31.30 ns (31.24 to 31.37 over 8 samples) | tt | signoff sim, trim |
-| tap_error, 8 samples | at most 2.5 ns | 1.46 ns | tt | signoff sim, trim |
-| tap_error, 8 samples | at most 2.5 ns | 1.33 ns | ff_hot | signoff sim, trim |
-| dead_time | at least 1.0 ns | 2.41 ns, 3.34 ns, 1.78 ns | tt, ss_cold, ff_hot | signoff sim, driver |
-| dead_time_fast (own) | at least 1.3 ns | 1.53 ns | ff at 0 C | signoff sim, driver |
-| output_swing | at least 1.9 | 2.010, 2.005, 2.012 | tt, ss_cold, ff_hot | signoff sim, driver |
-| bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss at 70 C | signoff sim, bridge |
-| powerup_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff sim, driver_powerup |
-| reset_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff sim, fire_path |
-| lfsr_exit (own) | at most 2 periods | 1 period | tt | signoff sim, skip_gen_seed |
+| channel_tt, phase error after calibration | at most 2.5 ns | 1.04 ns | tt, level 4 | signoff run, channel |
+| channel, phase error after calibration | at most 2.5 ns | 0.50 to 1.04 ns | tt, ss_cold, ff_hot | signoff run, channel |
+| cal_time | at most 32 periods | 23.75 periods | tt, ss_cold, ff_hot | signoff run, channel |
+| fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff run, channel |
+| idd_core | at most 300 uA | 115.8 uA | tt, level 0 | signoff run, channel |
+| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff run, channel |
+| step_mean | 30.94 to 31.56 ns | 31.28 to 31.31 ns | tt, ss_cold, ff_hot | signoff run, trim |
+| tap_error, 8 samples a corner | at most 2.5 ns | 1.46 ns | tt, ss_cold, ff_hot | signoff run, trim |
+| dead_time | at least 1.0 ns | 1.78 to 3.34 ns | tt, ss_cold, ff_hot | signoff run, driver |
+| dead_time_fast (own) | at least 1.3 ns | 1.53 ns | ff at 0 C | signoff run, driver |
+| output_swing | at least 1.9 | 2.005 to 2.012 | tt, ss_cold, ff_hot | signoff run, driver |
+| bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss at 70 C | signoff run, bridge |
+| powerup_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff run, driver_powerup |
+| reset_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff run, fire_path |
+| lfsr_exit (own) | at most 2 periods | 1 period | ff_hot | signoff sim, skip_gen_seed |
+| logic_reset | 0 | 0 | | signoff run, logic |
 
-All figures are from the schematic. The rows at the other corners, and the
-rows not yet built, are listed in signoff/pending.
+All figures are from the schematic, in the sign-off run of CI that preceded
+this README's last change, except lfsr_exit, which was rerun alone at ff_hot
+after its deck was given the channel's charge tolerance. The rows not yet
+built are listed in signoff/pending.
 
 The waveforms of the channel run at typical are in doc/channel_tt.png.
 
