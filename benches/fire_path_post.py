@@ -70,14 +70,6 @@ def spans_within(start, events, begin, end):
             if last > begin and first < end]
 
 
-def longest_overlap(p_spans, n_spans):
-    longest = 0.0
-    for p_begin, p_end in p_spans:
-        for n_begin, n_end in n_spans:
-            longest = max(longest, min(p_end, n_end) - max(p_begin, n_begin))
-    return longest
-
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -122,8 +114,8 @@ def reset_figures(columns):
             edges -= len(rest)
             settles.append(max(rest) - begin)
 
-        overlaps.append(longest_overlap(spans_within(p_start, p_events, begin, end),
-                                        spans_within(n_start, n_events, begin, end)))
+        overlaps += gate_timing.overlap_lengths(spans_within(p_start, p_events, begin, end),
+                                                spans_within(n_start, n_events, begin, end))
 
     if not active:
         raise WaveformError(f"no leg is active when rst_n falls at {begin * 1e9:.2f} ns")

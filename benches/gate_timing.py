@@ -91,6 +91,17 @@ def intervals(start_state, events, end):
 # Leg timing
 # ----------------------------------------------------------------------------
 
+def overlap_lengths(p_spans, n_spans):
+    """Length of every time that a pMOS and an nMOS span both conduct."""
+    lengths = []
+    for p_begin, p_end in p_spans:
+        for n_begin, n_end in n_spans:
+            length = min(p_end, n_end) - max(p_begin, n_begin)
+            if length > 0:
+                lengths.append(length)
+    return lengths
+
+
 def leg_timing(time, pgate, ngate, vddh, threshold=THRESHOLD):
     """Dead times of one leg by edge, and the length of every overlap.
 
@@ -119,13 +130,8 @@ def leg_timing(time, pgate, ngate, vddh, threshold=THRESHOLD):
             if offs:
                 dead[edge].append(instant - offs[-1])
 
-    overlaps = []
-    for p_begin, p_end in p_spans:
-        for n_begin, n_end in n_spans:
-            length = min(p_end, n_end) - max(p_begin, n_begin)
-            if length > 0:
-                overlaps.append(length)
-    return {"rise": dead["rise"], "fall": dead["fall"], "overlaps": overlaps}
+    return {"rise": dead["rise"], "fall": dead["fall"],
+            "overlaps": overlap_lengths(p_spans, n_spans)}
 
 
 def driver_timing(columns, threshold=THRESHOLD):
