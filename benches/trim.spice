@@ -57,7 +57,7 @@ xmux      tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 phase0 phase1 phase2
 + carrier vdd 0 tap_mux
 xcarrier  carrier   0         cparasitic c=20f
 
-xdetector tap0 tap8 dec vdd 0 phase_detector
+xdetector tap0 tap3 tap8 dec late vdd 0 phase_detector
 xdecbuf   decout    dec       vdd 0 sg13g2_buf_1
 
 .control

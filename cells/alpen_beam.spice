@@ -10,7 +10,7 @@
 * delay line and trim
 xdtc      ref ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 +         tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss dtc_core
-xdetector tap0 tap8 dec vdd vss phase_detector
+xdetector tap0 tap3 tap8 dec late vdd vss phase_detector
 xcal      ref rst_n en dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 +         cal_done fire_en vdd vss cal_ctrl
 
