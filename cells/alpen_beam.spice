@@ -11,7 +11,7 @@
 xdtc      ref ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 +         tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss dtc_core
 xdetector tap0 tap3 tap8 dec late vdd vss phase_detector
-xcal      ref rst_n en dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
+xcal      ref rst_n en dec late trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 +         cal_done fire_en vdd vss cal_ctrl
 
 * fire path
@@ -23,6 +23,7 @@ xbridge   pa na pb nb outp outn vddh vss hbridge
 
 * wire loads between blocks
 xw_dec     dec      vss cparasitic c=5f
+xw_late    late     vss cparasitic c=5f
 xw_carrier carrier  vss cparasitic c=10f
 xw_fire    fire_en  vss cparasitic c=10f
 xw_drive_a drive_a  vss cparasitic c=10f

@@ -17,9 +17,9 @@ $(GATES_BUILD)/cal_ctrl_gates.spice: build/cal_ctrl/cal_ctrl_syn.spice
 	mkdir -p $(GATES_BUILD)
 	sed -E 's/^\.SUBCKT cal_ctrl /.SUBCKT cal_ctrl_syn /I' $< > $@
 	printf '%s\n' \
-	  '.subckt cal_ctrl ref rst_n en dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7' \
+	  '.subckt cal_ctrl ref rst_n en dec late trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7' \
 	  '+ cal_done fire_en vdd vss' \
-	  'xlogic ref rst_n en dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7' \
+	  'xlogic ref rst_n en dec late trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7' \
 	  '+ cal_done fire_en vdd vss cal_ctrl_syn' \
 	  '.ends cal_ctrl' >> $@
 

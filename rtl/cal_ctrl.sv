@@ -9,6 +9,7 @@ module cal_ctrl (
     input  logic       rst_n,
     input  logic       en,
     input  logic       dec,
+    input  logic       late,
     output logic [7:0] trim,
     output logic       cal_done,
     output logic       fire_en
@@ -20,11 +21,12 @@ module cal_ctrl (
 
     localparam logic [7:0] RESET_CODE = 8'd128;
 
-    typedef enum logic [1:0] {
-        SEARCH     = 2'd0,
-        CHECK_LOW  = 2'd1,
-        CHECK_HIGH = 2'd2,
-        DONE       = 2'd3
+    typedef enum logic [2:0] {
+        SEARCH     = 3'd0,
+        CHECK_LOW  = 3'd1,
+        CHECK_HIGH = 3'd2,
+        REREAD     = 3'd3,
+        DONE       = 3'd4
     } state_t;
 
     // Every register moves on the falling edge of ref, where dec has settled
@@ -57,10 +59,13 @@ module cal_ctrl (
     logic       cal_done_next;
 
     logic [7:0] bit_mask, kept, trial;
-    logic       rail;
+    logic       rail, fast;
 
+    // A line that lags by more than about 1.33 periods raises late, and its
+    // dec reads the wrong period, so it counts as slow whatever dec says.
+    assign fast     = dec & ~late;
     assign bit_mask = 8'd1 << bit_index;
-    assign kept     = dec ? (trim & ~bit_mask) : trim;
+    assign kept     = fast ? (trim & ~bit_mask) : trim;
     assign trial    = kept | (bit_mask >> 1);
     assign rail     = (kept == 8'd0) || (kept >= 8'd254);
 
@@ -93,8 +98,11 @@ module cal_ctrl (
                     end
                 end
 
+                // c - 1 must read slow on dec itself. A slow reading that
+                // comes from late alone would let a detector stuck at fast
+                // lock where late turns.
                 CHECK_LOW: begin
-                    if (dec) begin
+                    if (dec || late) begin
                         state_next      = SEARCH;
                         trim_next       = RESET_CODE;
                         bit_index_next  = 3'd7;
@@ -107,16 +115,23 @@ module cal_ctrl (
                 end
 
                 CHECK_HIGH: begin
-                    if (dec) begin
-                        state_next    = DONE;
-                        trim_next     = trim - 8'd2;
-                        cal_done_next = 1'b1;
+                    if (fast) begin
+                        state_next      = REREAD;
+                        trim_next       = trim - 8'd1;
+                        wait_count_next = 2'd1;
                     end else begin
                         state_next      = SEARCH;
                         trim_next       = RESET_CODE;
                         bit_index_next  = 3'd7;
                         wait_count_next = 2'd2;
                     end
+                end
+
+                // c + 1 read again once settled: the last slow code is kept
+                REREAD: begin
+                    state_next    = DONE;
+                    trim_next     = fast ? trim - 8'd1 : trim;
+                    cal_done_next = 1'b1;
                 end
 
                 default: ;

@@ -12,6 +12,7 @@ module cal_ctrl_reset_tb;
     logic       rst_n;
     logic       en      = 1'b0;
     logic       dec     = 1'b0;
+    logic       late    = 1'b0;
     logic [7:0] trim;
     logic       cal_done;
     logic       fire_en;
@@ -21,6 +22,7 @@ module cal_ctrl_reset_tb;
         .rst_n    (rst_n),
         .en       (en),
         .dec      (dec),
+        .late     (late),
         .trim     (trim),
         .cal_done (cal_done),
         .fire_en  (fire_en)
@@ -34,6 +36,7 @@ module cal_ctrl_reset_tb;
     always @(posedge ref_clk) begin
         sequence_state <= {sequence_state[5:0], sequence_state[6] ^ sequence_state[5]};
         dec            <= #20 sequence_state[0];
+        late           <= #20 sequence_state[3] & sequence_state[1];
     end
 
     int unknown_outputs = 0;

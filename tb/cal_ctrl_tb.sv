@@ -24,6 +24,7 @@ module cal_ctrl_tb;
     logic       rst_n   = 1'b0;
     logic       en      = 1'b0;
     logic       dec     = 1'b0;
+    logic       late    = 1'b0;
     logic [7:0] trim;
     logic       cal_done;
     logic       fire_en;
@@ -33,6 +34,7 @@ module cal_ctrl_tb;
         .rst_n    (rst_n),
         .en       (en),
         .dec      (dec),
+        .late     (late),
         .trim     (trim),
         .cal_done (cal_done),
         .fire_en  (fire_en)
@@ -85,6 +87,7 @@ module cal_ctrl_tb;
             ALTERNATING: dec <= #(DECIDE_NS) alternate;
             default:     dec <= #(DECIDE_NS) tap[STAGES];
         endcase
+        late <= #(DECIDE_NS) tap[3];
     end
 
     // ------------------------------------------------------------------------
@@ -264,6 +267,22 @@ module cal_ctrl_tb;
         expect_done("boundary after bit 6", boundary, 32);
         if (trim !== 8'd192)
             fail($sformatf("boundary case: code %0d, bit 6 did not flip as the case intends", trim));
+
+        // The first fast code is 103 and the bias settles slowly, so the bit 1
+        // trial at 102 reads fast and is dropped. The end check passes on 100,
+        // and the reread of 101 must move the result to the last slow code.
+        boundary = (PERIOD + 0.02) * (BASE_LSB + 102.0) / PERIOD - BASE_LSB;
+        start(boundary, 45.0, MODEL, 10.0);
+        expect_done("reread after the end check", boundary, 32);
+        if (trim !== 8'(ideal_code(boundary)))
+            fail($sformatf("reread case: code %0d, not the last slow code %0d", trim, ideal_code(boundary)));
+
+        // a line that lags by more than 1.5 periods at the reset code reads fast
+        // on dec alone; late must keep the search from a false lock
+        start(330.0, 20.0, MODEL, 10.0);
+        expect_searching("line 1.56 periods at code 128", 300);
+        start(244.6, 20.0, MODEL, 10.0);
+        expect_done("line 1.32 periods at code 128", 244.6, 32);
 
         // dec stuck or toggling
         start(128.5, 20.0, FORCED_LOW, 10.0);
