@@ -8,18 +8,21 @@
 * schedule
 * Firing runs on for about four periods after en falls, so each code changes
 * only after en has been low for 6 periods. en rises before cal_done so that
-* the fire gate is exercised.
+* the fire gate is exercised. The fired fraction is judged at the typical
+* corner only, so code 7 runs a whole LFSR cycle only there (1.2 V and 3.3 V)
+* and fires for a few periods elsewhere.
 .param skip_level = 4
 .param period     = 250n
 .param release    = {2*period}
-.param code0_on   = {22*period}
-.param code0_off  = {31*period}
-.param code4_set  = {37*period}
-.param code4_on   = {37.5*period}
-.param code4_off  = {41*period}
-.param code7_set  = {47*period}
-.param code7_on   = {47.5*period}
-.param stop_time  = {66.5*period}
+.param code0_on   = {24*period}
+.param code0_off  = {34*period}
+.param code4_set  = {40*period}
+.param code4_on   = {40.5*period}
+.param code4_off  = {44*period}
+.param code7_set  = {50*period}
+.param code7_on   = {50.5*period}
+.param typical    = {abs(vdd-1.2) < 1m && abs(vddh-3.3) < 1m}
+.param stop_time  = {code7_on + (typical ? 19 : 7)*period}
 .param edge       = 5n
 
 * The kit flip-flops keep about 1 fC on their latch nodes, far below the

@@ -124,9 +124,18 @@ def fired_periods(waves, after):
     return starts[starts > after]
 
 
+def code_starts(waves, after, code):
+    return np.array([instant for instant in fired_periods(waves, after)
+                     if code_at(waves, instant) == code])
+
+
+def holds_cycle(waves, period, after, code):
+    starts = code_starts(waves, after, code)
+    return starts.size > 0 and waves["time"][-1] >= starts[0] + (FIRED_WINDOW - 0.5) * period
+
+
 def fired_fraction(waves, period, after, code):
-    starts = np.array([instant for instant in fired_periods(waves, after)
-                       if code_at(waves, instant) == code])
+    starts = code_starts(waves, after, code)
     if starts.size == 0:
         raise WaveformError(f"no fired period at phase code {code}")
     window_end = starts[0] + (FIRED_WINDOW - 0.5) * period
@@ -173,8 +182,7 @@ def longest_overlap(waves):
 def supply_current(waves, period, after, code):
     """Mean 1.2 V current over whole periods at one phase code, in amperes."""
     time = waves["time"]
-    starts = np.array([instant for instant in fired_periods(waves, after)
-                       if code_at(waves, instant) == code])
+    starts = code_starts(waves, after, code)
     if starts.size < 2:
         raise WaveformError(f"too few fired periods at phase code {code} for the supply current")
     begin = starts[0]
@@ -194,21 +202,26 @@ def main(run_folder):
     level = skip_level(waves)
 
     errors = phase_errors(waves, ref_rises, period, cal_done)
-    fraction, count = fired_fraction(waves, period, cal_done, PHASES - 1)
     early, stray = stray_edges(waves, period, cal_done)
-    idd = supply_current(waves, period, cal_done, PHASES - 1)
     overlap = longest_overlap(waves)
 
     figures = {
         "cal_periods": cal_periods,
         "phase_error_ns": max(errors.values()) * 1e9,
-        "fired_count": count,
-        "fired_error": abs(fraction - (PHASES - level) / PHASES),
-        "idd_ua": idd * 1e6,
         "overlap_ns": overlap * 1e9,
         "skip_edges": stray,
         "early_edges": early,
     }
+
+    # The deck runs a whole LFSR cycle at code 7 only where the fired
+    # fraction is judged, and the 1.2 V current is taken over that cycle.
+    if holds_cycle(waves, period, cal_done, PHASES - 1):
+        fraction, count = fired_fraction(waves, period, cal_done, PHASES - 1)
+        figures["fired_count"] = count
+        figures["fired_error"] = abs(fraction - (PHASES - level) / PHASES)
+        figures["idd_ua"] = supply_current(waves, period, cal_done, PHASES - 1) * 1e6
+    else:
+        print("note: no whole LFSR cycle at code 7, so fired_error and idd_ua are not measured")
     for (kind, code), error in sorted(errors.items()):
         figures[f"phase_error_{kind}_code{code}_ns"] = error * 1e9
     for name, value in figures.items():

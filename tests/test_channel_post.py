@@ -81,6 +81,15 @@ def test_stray_edges(tmp_path):
     assert skipped["skip_edges"] == 2
 
 
+def test_short_run_has_no_fired_figures(tmp_path):
+    found = figures(tmp_path, signals.build(periods=30))
+    assert "fired_error" not in found
+    assert "idd_ua" not in found
+    assert found["phase_error_ns"] < 0.05
+    late = figures(tmp_path, signals.build(periods=30, code_errors={7: 1.2e-9}))
+    assert late["phase_error_ns"] == pytest.approx(1.2, abs=0.05)
+
+
 def test_late_calibration(tmp_path):
     found = figures(tmp_path, signals.build(cal_done_period=12))
     assert found["cal_periods"] == pytest.approx(11.04, abs=0.01)
