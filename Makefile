@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all check check-python channel-typ signoff clean
+.PHONY: all check check-python channel-typ channel-accuracy signoff clean
 
 all: rtl
 
@@ -26,6 +26,11 @@ channel-typ: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at skip_level=4
 	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt_skip_level_4 \
 	  doc/channel_tt.png
+
+# channel at typical with the step limit and tolerances halved, outside CI
+channel-accuracy: all
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at skip_level=4 --at accuracy=2 \
+	  --out build/signoff/channel_accuracy
 
 # sign-off of every configuration
 signoff: all

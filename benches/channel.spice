@@ -29,8 +29,10 @@
 * default charge tolerance, and without a tighter chgtol a time step can flip
 * them. reltol is set back to 1e-3 to keep the run within its allowance.
 * Steps are held to 1 ns, because a longer step at ff_hot failed in a way
-* that no smaller retry recovered from.
-.option reltol=1e-3 chgtol=1e-16
+* that no smaller retry recovered from. accuracy = 2 halves the step limit
+* and both tolerances, to show how far the figures move.
+.param accuracy   = 1
+.option reltol={1e-3/accuracy} chgtol={1e-16/accuracy}
 
 * supplies
 vdd  vdd  0 {vdd}
@@ -78,7 +80,7 @@ cm motional2 outn 15.9p
 .save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 +     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
 +     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
-.tran 0.5n {stop_time} 0 1n
+.tran 0.5n {stop_time} 0 {1n/accuracy}
 
 .control
 set num_threads=1

@@ -87,3 +87,14 @@ good to about 0.4 ns in this deck.
 The sign-off run of CI stopped the skip_gen_seed bench at ff_hot with
 'Timestep too small' at 1.27 us. Its deck now sets chgtol to 1e-16 C, as the
 channel's does (note 5), and the rerun at ff_hot leaves 0000 in 1 period.
+
+9 End check passed on the period sampler alone
+-----------------------------------------------
+
+With the period sampler added, the logic bench's case of a detector stuck at
+fast ended with cal_done high. Every code read fast until the search reached
+the codes where tap 3 is high at the edge of tap 0 (a line of about 1.33
+periods), which read slow on late alone, so the search and the end check
+settled on that boundary. The end check now requires code c - 1 to read slow
+on dec itself, with late low, and the stuck detector restarts the search for
+ever, as before (logic bench, RTL and netlist, 0 failures).
