@@ -87,6 +87,7 @@ set num_threads=1
 * d_cosim would hold trtol at 1
 set xtrtol=7
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
