@@ -6,27 +6,27 @@
 * Starved inverting half
 * ----------------------------------------------------------------------------
 .subckt delay_half in out pbias nbias vdd vss
-* starving sources, long channels for matching (about 0.2 % of current each)
-xpsource  psrc  pbias vdd  vdd sg13_lv_pmos w=6u l=4u
-xnsource  nsrc  nbias vss  vss sg13_lv_nmos w=4u l=10u
 
-* switches, area set by threshold mismatch against the ramp
-xpswitch  out   in    psrc vdd sg13_lv_pmos w=4u l=1u
-xnswitch  out   in    nsrc vss sg13_lv_nmos w=4u l=1u
+* starving sources
+xpsource  psrc  pbias vdd  vdd sg13_lv_pmos w=6u l=4u  $ long, 0.2 % of current each, stage mismatch within 0.4 %
+xnsource  nsrc  nbias vss  vss sg13_lv_nmos w=4u l=10u $ long, 0.2 % of current each, stage mismatch within 0.4 %
+
+* switches
+xpswitch  out   in    psrc vdd sg13_lv_pmos w=4u l=1u  $ area set by threshold mismatch against the ramp
+xnswitch  out   in    nsrc vss sg13_lv_nmos w=4u l=1u  $ area set by threshold mismatch against the ramp
 
 * ramp capacitor
-xramp     out   vss   cap_cmim w=8u l=8u
+xramp     out   vss   cap_cmim w=6.7u l=6.7u            $ with the tap buffer gate, 31.25 ns a stage at mid-range codes
 .ends delay_half
 
 * ----------------------------------------------------------------------------
 * Tap buffer
 * ----------------------------------------------------------------------------
 .subckt delay_tap_buffer in tap vdd vss
-* long first inverter limits crowbar current on the slow ramp
-xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=1u   l=1u
-xnfirst   mid   in    vss  vss sg13_lv_nmos w=0.5u l=1u
-xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=2u   l=0.13u
-xnsecond  tap   mid   vss  vss sg13_lv_nmos w=1u   l=0.13u
+xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=2u   l=1.5u  $ 3 um2, its threshold spread is 0.03 ns of the ramp
+xnfirst   mid   in    vss  vss sg13_lv_nmos w=1u   l=1.5u  $ 1.5 um2, long to limit crowbar current on the ramp
+xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=2u   l=0.13u $ sharp tap edge into the multiplexer
+xnsecond  tap   mid   vss  vss sg13_lv_nmos w=1u   l=0.13u $ sharp tap edge into the multiplexer
 .ends delay_tap_buffer
 
 * ----------------------------------------------------------------------------
@@ -45,9 +45,9 @@ xbalance  inner spare vdd   vss delay_tap_buffer
 * ----------------------------------------------------------------------------
 * Line
 * ----------------------------------------------------------------------------
-.subckt delay_line in pbias nbias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ vdd vss
-xlead     in    line0 tap0 pbias nbias vdd vss delay_stage
+.subckt delay_line in pbias nbias leadpbias leadnbias
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
+xlead     in    line0 tap0 leadpbias leadnbias vdd vss delay_stage
 xstage1   line0 line1 tap1 pbias nbias vdd vss delay_stage
 xstage2   line1 line2 tap2 pbias nbias vdd vss delay_stage
 xstage3   line2 line3 tap3 pbias nbias vdd vss delay_stage
@@ -58,5 +58,5 @@ xstage7   line6 line7 tap7 pbias nbias vdd vss delay_stage
 xstage8   line7 line8 tap8 pbias nbias vdd vss delay_stage
 
 * dummy half gives the last stage the same load as the others
-xdummy    line8 dummy pbias nbias vdd vss delay_half
+xdummy    line8 dummy leadpbias leadnbias vdd vss delay_half
 .ends delay_line

@@ -7,9 +7,9 @@
 .subckt dtc_core ref ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
 xdac      ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 pbias nbias
-+ vdd vss trim_dac
-xline     ref pbias nbias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
-+ delay_line
++ leadpbias leadnbias vdd vss trim_dac
+xline     ref pbias nbias leadpbias leadnbias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ vdd vss delay_line
 
 * bias lines run the length of the nine stages
 xwirep    pbias vss cparasitic c=40f

@@ -7,20 +7,21 @@
 * ----------------------------------------------------------------------------
 * The bottom and cascode devices share the ibias gate (self-biased cascode),
 * so every bottom device sits at the drain voltage of the reference branch.
-* A weight of 2^k is one kit device with m=2^k, whose mismatch the kit scales
-* as for 2^k parallel units.
+* A weight of 2^k is one device of 2^k fingers of the unit width. The kit
+* varies W by 4 nm once for each instance, which is then negligible, and
+* scales the threshold mismatch by the whole area, as for 2^k units.
 .subckt trim_cell ibias on off out vdd vss units=1
-xbottom   tail   ibias vss   vss sg13_lv_nmos w=0.3u l=18u   m={units}
-xcascode  steer  ibias tail  vss sg13_lv_nmos w=1u   l=1.5u  m={units}
-xon       out    on    steer vss sg13_lv_nmos w=1u   l=0.13u m={units}
-xoff      vdd    off   steer vss sg13_lv_nmos w=1u   l=0.13u m={units}
+xbottom   tail   ibias vss   vss sg13_lv_nmos w={units*0.3u} l=18u   ng={units}  $ 0.3 um units, long for 1.3 % threshold matching each
+xcascode  steer  ibias tail  vss sg13_lv_nmos w={units*1u}   l=1.5u  ng={units}  $ same current density as the reference cascode
+xon       out    on    steer vss sg13_lv_nmos w={units*1u}   l=0.13u ng={units}  $ small drop at ss_cold, where pbias is lowest
+xoff      vdd    off   steer vss sg13_lv_nmos w={units*1u}   l=0.13u ng={units}  $ twin of the on switch, keeps the cell flowing
 .ends trim_cell
 
 * ----------------------------------------------------------------------------
 * Bit input inverter
 * ----------------------------------------------------------------------------
 .subckt trim_inverter in out vdd vss
-xp        out    in    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u
+xp        out    in    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ minimum, drives one off switch
 xn        out    in    vss   vss sg13_lv_nmos w=0.3u l=0.13u
 .ends trim_inverter
 
@@ -28,15 +29,17 @@ xn        out    in    vss   vss sg13_lv_nmos w=0.3u l=0.13u
 * DAC and bias
 * ----------------------------------------------------------------------------
 .subckt trim_dac ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
-+ pbias nbias vdd vss
++ pbias nbias leadpbias leadnbias vdd vss
 
-* reference, 106 units carry the pin current, which centres the trimmed
-* codes between the least-current and most-current crossings
-xrefbottom reftail ibias vss     vss sg13_lv_nmos w=0.3u l=18u   m=106
-xrefcasc   ibias   ibias reftail vss sg13_lv_nmos w=1u   l=1.5u  m=106
+* reference, 99 units carry the pin current
+* The ratio of base to reference sets the trim range. Base 236 and reference
+* 99 put the least-current and most-current crossings, with ibias 5 % either
+* way, near codes 30 and 225.
+xrefbottom reftail ibias vss     vss sg13_lv_nmos w=29.7u l=18u  ng=99  $ 99 units of the bottom device
+xrefcasc   ibias   ibias reftail vss sg13_lv_nmos w=99u   l=1.5u ng=99  $ 99 units of the cascode
 
-* base current, 240 units, through an always-on switch like the bits
-xbase     ibias vdd  vss  pbias vdd vss trim_cell units=240
+* base current through an always-on switch like the bits
+xbase     ibias vdd  vss  pbias vdd vss trim_cell units=236
 
 * binary bits
 xinv0     trim0 off0 vdd vss trim_inverter
@@ -57,7 +60,13 @@ xbit6     ibias trim6 off6 pbias vdd vss trim_cell units=64
 xbit7     ibias trim7 off7 pbias vdd vss trim_cell units=128
 
 * line bias diodes, four times the starving sources of one half
-xpdiode   pbias pbias vdd vdd sg13_lv_pmos w=6u l=4u  m=4
-xpcopy    nbias pbias vdd vdd sg13_lv_pmos w=6u l=4u  m=4
-xndiode   nbias nbias vss vss sg13_lv_nmos w=4u l=10u m=4
+xpdiode   pbias pbias vdd vdd sg13_lv_pmos w=24u l=4u  ng=4  $ four starving pMOS sources
+xpcopy    nbias pbias vdd vdd sg13_lv_pmos w=24u l=4u  ng=4  $ twin of the diode
+xndiode   nbias nbias vss vss sg13_lv_nmos w=16u l=10u ng=4  $ four starving nMOS sources
+
+* lead stage bias
+xpleadcopy leadnbias pbias     vdd vdd sg13_lv_pmos w=6u l=4u   $ one starving pMOS source
+xnleaddiode leadnbias leadnbias vss vss sg13_lv_nmos w=4u l=10u $ one starving nMOS source
+xnleadcopy leadpbias nbias     vss vss sg13_lv_nmos w=4u l=10u  $ one starving nMOS source
+xpleaddiode leadpbias leadpbias vdd vdd sg13_lv_pmos w=6u l=4u  $ one starving pMOS source
 .ends trim_dac
