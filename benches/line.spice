@@ -90,7 +90,9 @@ set num_threads=1
 save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 + v(tap8) v(xcore.pbias) v(xcore.nbias) i(vcore)
 
-* Hold the step to 0.25 ns as the trim bench does, for the same reason.
+* Hold the step to 0.25 ns. The slow ramps otherwise let it grow towards 1
+* ns, which moves the tap edges by tenths of a nanosecond. At 0.25 ns the
+* tap errors stay within 0.02 ns of a run at 0.05 ns.
 tran 1n $&finish 0 $&maxstep
 
 * --------------------------------------------------------------------------

@@ -31,15 +31,15 @@ xn        out    in    vss   vss sg13_lv_nmos w=0.3u l=0.13u
 .subckt trim_dac ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + pbias nbias leadpbias leadnbias vdd vss
 
-* reference, 99 units carry the pin current
-* The ratio of base to reference sets the trim range. Base 236 and reference
-* 99 put the least-current and most-current crossings, with ibias 5 % either
-* way, near codes 30 and 225.
-xrefbottom reftail ibias vss     vss sg13_lv_nmos w=29.7u l=18u  ng=99  $ 99 units of the bottom device
-xrefcasc   ibias   ibias reftail vss sg13_lv_nmos w=99u   l=1.5u ng=99  $ 99 units of the cascode
+* reference, 95 units carry the pin current
+* The ratio of base to reference sets the trim range. Base 227 and reference
+* 95 put the least-current and most-current crossings, with ibias 5 % either
+* way, near codes 20 and 233.
+xrefbottom reftail ibias vss     vss sg13_lv_nmos w=28.5u l=18u  ng=95  $ 95 units of the bottom device
+xrefcasc   ibias   ibias reftail vss sg13_lv_nmos w=95u   l=1.5u ng=95  $ 95 units of the cascode
 
 * base current through an always-on switch like the bits
-xbase     ibias vdd  vss  pbias vdd vss trim_cell units=236
+xbase     ibias vdd  vss  pbias vdd vss trim_cell units=227
 
 * binary bits
 xinv0     trim0 off0 vdd vss trim_inverter
