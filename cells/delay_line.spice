@@ -25,8 +25,8 @@ xramp     out   vss   cap_cmim w=6.7u l=6.7u            $ with the tap buffer ga
 .subckt delay_tap_buffer in tap vdd vss
 xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=2u   l=1.5u  $ 3 um2, its threshold spread is 0.03 ns of the ramp
 xnfirst   mid   in    vss  vss sg13_lv_nmos w=1u   l=1.5u  $ 1.5 um2, long to limit crowbar current on the ramp
-xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=2u   l=0.13u $ sharp tap edge into the multiplexer
-xnsecond  tap   mid   vss  vss sg13_lv_nmos w=1u   l=0.13u $ sharp tap edge into the multiplexer
+xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=4u   l=0.13u $ tap delay nearly independent of the detector and mux loads
+xnsecond  tap   mid   vss  vss sg13_lv_nmos w=2u   l=0.13u $ tap delay nearly independent of the detector and mux loads
 .ends delay_tap_buffer
 
 * ----------------------------------------------------------------------------
@@ -57,6 +57,6 @@ xstage6   line5 line6 tap6 pbias nbias vdd vss delay_stage
 xstage7   line6 line7 tap7 pbias nbias vdd vss delay_stage
 xstage8   line7 line8 tap8 pbias nbias vdd vss delay_stage
 
-* dummy half gives the last stage the same load as the others
-xdummy    line8 dummy leadpbias leadnbias vdd vss delay_half
+* dummy stage gives the last stage the same load as the others
+xdummy    line8 dummy dummytap leadpbias leadnbias vdd vss delay_stage
 .ends delay_line
