@@ -5,7 +5,7 @@ delay line of dtc_core at a fixed trim code, tap errors and bias settling
 .param code   = 128
 .param bias   = 10u
 .param settle = 1
-.param finish = {settle > 0.5 ? 4100n : 1000n}
+.param finish = {settle > 0.5 ? 4200n : 1000n}
 .csparam finish = {finish}
 .csparam settle = {settle}
 .param maxstep = 0.25n
@@ -89,6 +89,9 @@ xdecbuf   decout    dec       vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 + v(tap8) v(xcore.pbias) v(xcore.nbias) i(vcore)
++ v(xcore.xline.line0) v(xcore.xline.line1) v(xcore.xline.line2)
++ v(xcore.xline.line3) v(xcore.xline.line4) v(xcore.xline.line5)
++ v(xcore.xline.line6) v(xcore.xline.line7) v(xcore.xline.line8)
 
 * Hold the step to 0.25 ns. The slow ramps otherwise let it grow towards 1
 * ns, which moves the tap edges by tenths of a nanosecond. At 0.25 ns the
@@ -168,6 +171,35 @@ while tap <= 8
 end
 echo "rise_line_error_ns = $&worstline"
 echo "rise_ideal_error_ns = $&worstideal"
+
+* --------------------------------------------------------------------------
+* Ramps at the buffer inputs, rising taps
+* --------------------------------------------------------------------------
+* A ramp node crosses mid-supply a buffer delay before its tap. Its error
+* against the line through ramps 0 and 8 is the stages' own, and the buffer
+* delay of each tap shows the buffers' spread.
+let ramps = vector(9)
+let tap = 0
+while tap <= 8
+  let opens = rises[tap] - 10n
+  let crossing = -1
+  meas tran crossing when v(xcore.xline.line$&tap)=$&half rise=1 td=$&opens
+  if crossing < 0
+    echo "error: no rising ramp at stage $&tap"
+    quit 1
+  end
+  let ramps[tap] = crossing
+  let bufferdelay = (rises[tap] - crossing)*1e9
+  echo "tap{$&tap}_buffer_ns = $&bufferdelay"
+  let tap = tap + 1
+end
+let rampdelay8 = (ramps[8] - ramps[0])*1e9
+let tap = 1
+while tap <= 7
+  let rampline = (ramps[tap] - ramps[0])*1e9 - tap*rampdelay8/8
+  echo "ramp{$&tap}_line_ns = $&rampline"
+  let tap = tap + 1
+end
 
 * core supply current over one period
 let idd = 0
