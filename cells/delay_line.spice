@@ -23,7 +23,7 @@ xramp     out   vss   cap_cmim w=6.7u l=6.7u            $ with the tap buffer ga
 * Tap buffer
 * ----------------------------------------------------------------------------
 .subckt delay_tap_buffer in tap vdd vss
-xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=2u   l=1.5u  $ 3 um2, its threshold spread is 0.03 ns of the ramp
+xpfirst   mid   in    vdd  vdd sg13_lv_pmos w=2u   l=1.5u  $ 3 um2, threshold spread within 0.07 ns of the ramp
 xnfirst   mid   in    vss  vss sg13_lv_nmos w=1u   l=1.5u  $ 1.5 um2, long to limit crowbar current on the ramp
 xpsecond  tap   mid   vdd  vdd sg13_lv_pmos w=4u   l=0.13u $ tap delay nearly independent of the detector and mux loads
 xnsecond  tap   mid   vss  vss sg13_lv_nmos w=2u   l=0.13u $ tap delay nearly independent of the detector and mux loads
@@ -47,6 +47,10 @@ xbalance  inner spare vdd   vss delay_tap_buffer
 * ----------------------------------------------------------------------------
 .subckt delay_line in pbias nbias leadpbias leadnbias
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
+
+* The lead and dummy stages run from bias lines of their own. At lock they
+* switch together with stages 8 and 1, and on the shared lines their kicks
+* gave stages 1, 4, 5 and 8 a period-four delay pattern.
 xlead     in    line0 tap0 leadpbias leadnbias vdd vss delay_stage
 xstage1   line0 line1 tap1 pbias nbias vdd vss delay_stage
 xstage2   line1 line2 tap2 pbias nbias vdd vss delay_stage
