@@ -38,6 +38,10 @@ with the bench named.
    * - skip_gen_seed
      - about 1.7 min
      -
+   * - tap_mux, nine multiplexers, 2 periods
+     - about 41 s
+     - step limit 1 ns (0.5 ns moved no figure by more than 0.1 ps);
+       ss_cold 47 s, ff_hot 44 s
 
 2 The channel against its aim
 -----------------------------

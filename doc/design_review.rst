@@ -173,6 +173,13 @@ corner, unless a row says otherwise.
    * - driver, ff_hot at 0 C and ss_cold at 70 C
      - dead_time_ns, dead_time_max_ns
      - 1.53 ns and 3.99 ns
+   * - tap_mux, tt, ss_cold and ff_hot
+     - code_skew_ps, set_reset_skew_ps, falling_shift_ns
+     - 0.7, 2.0 and 0.4 ps; 1.3, 5.3 and 1.4 ps; 0.002, 0.005 and
+       0.001 ns (review findings RV1 and RE1)
+   * - tap_mux, tt, ss_cold and ff_hot
+     - set and reset pulse widths; mux_idd_ua
+     - 0.46, 0.61 and 0.39 ns; 0.46, 0.40 and 0.57 uA
 
 Case R2.2 stays open. The falling edges are inside every tap error above, but
 eight samples a corner cannot show the three-sigma tail that the case

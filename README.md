@@ -31,7 +31,7 @@ Butterworth-Van Dyke model of the transducer.
 | delay_line     | cells/delay_line.spice    | lead stage and eight starved stages, taps 0 to 8      |
 | dtc_core       | cells/dtc_core.spice      | delay line with its trim DAC                          |
 | phase_detector | cells/phase_detector.spice| StrongARM latch, tap 8 against tap 0, then SR latch   |
-| tap_mux        | cells/tap_mux.spice       | carrier from the tap that phase[2:0] selects          |
+| tap_mux        | cells/tap_mux.spice       | carrier latch set by tap k rising, reset by k + 4     |
 | cal_ctrl       | rtl/cal_ctrl.sv           | trim search, end check and fire gate                  |
 | skip_gen       | cells/skip_gen.spice      | LFSR, skip decode and gate registers in kit cells     |
 | gate_driver    | cells/gate_driver.spice   | level shifters, dead time and power-up hold           |
