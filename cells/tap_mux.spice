@@ -25,17 +25,18 @@ xp1       out    selectn in1 vdd sg13_lv_pmos w=1u   l=0.13u
 * passed three slow inverters; a falling edge of in leaves out high
 * ----------------------------------------------------------------------------
 .subckt tap_mux_pulse in out vdd vss
-* delay chain: 0.5 um long devices set a pulse of about 1 ns at tt with
-* little current; the first stage is small so that the tree sees the same
-* light load on both paths
+* delay chain of three inverters, 0.15 / 0.3 um wide and 0.5 um long: the
+* pulse is about 0.45 ns at tt (0.39 at ff_hot, 0.61 at ss_cold) for under
+* 1 fF a stage, and the first stage is a light load on the tree
 xpd1      d1     in     vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xnd1      d1     in     vss vss sg13_lv_nmos w=0.15u l=0.5u
 xpd2      d2     d1     vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xnd2      d2     d1     vss vss sg13_lv_nmos w=0.15u l=0.5u
 xpd3      d3     d2     vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xnd3      d3     d2     vss vss sg13_lv_nmos w=0.15u l=0.5u
-* NAND of in and its delayed complement: 1 um series nMOS pull the latch
-* input down fast; 0.5 um pMOS only restore it after the pulse
+* NAND of in and its delayed complement. Series nMOS 1 um: the falling
+* edge of out times the carrier, so it pulls the latch input down fast.
+* pMOS 0.5 um: they only restore out after the pulse, when nothing is timed.
 xpn_in    out    in     vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpn_d     out    d3     vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnn_in    out    in     mid vss sg13_lv_nmos w=1u   l=0.13u
@@ -78,25 +79,34 @@ xoctreset quad0 quad1 phase2n phase2  sel_reset vdd vss tap_mux_pair
 xpulset   sel_set   set_n   vdd vss tap_mux_pulse
 xpulreset sel_reset reset_n vdd vss tap_mux_pulse
 
-* NAND latch: q rises on set_n, qn on reset_n. 1 um series nMOS, 1 um pMOS:
-* both outputs switch in about one gate delay at ss_cold.
+* NAND latch: q rises one gate after set_n falls, but falls two gates after
+* reset_n (qn rises, then q falls). The carrier buffer below takes that
+* gate back, so that the corners move both carrier edges together.
+* pull-ups 1 um: the latch flips on a set pulse of about 0.12 ns at ss_cold,
+* a fifth of the 0.61 ns that the pulse generator gives there
 xplq_s    q      set_n   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xplq_f    q      qn      vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xnlq_s    q      set_n   lq  vss sg13_lv_nmos w=2u   l=0.13u
-xnlq_f    lq     qn      vss vss sg13_lv_nmos w=2u   l=0.13u
 xplqn_r   qn     reset_n vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xplqn_f   qn     q       vdd vdd sg13_lv_pmos w=1u   l=0.13u
+* series pull-downs 2 um: the second gate of the reset path (q falling) is
+* short, and holding against a set or reset needs only these
+xnlq_s    q      set_n   lq  vss sg13_lv_nmos w=2u   l=0.13u
+xnlq_f    lq     qn      vss vss sg13_lv_nmos w=2u   l=0.13u
 xnlqn_r   qn     reset_n lqn vss sg13_lv_nmos w=2u   l=0.13u
 xnlqn_f   lqn    q       vss vss sg13_lv_nmos w=2u   l=0.13u
 
-* qn carries the same load as q, so the latch is symmetric
+* dummy inverter, the same as the buffer's first: qn carries q's load, so
+* the latch is symmetric
 xpdummy   qdummy qn      vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xndummy   qdummy qn      vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* output buffer for the carrier clock tree of skip_gen: 1 / 0.5 um, then
-* 2 / 1 um for the buf_2 input and the wire
+* carrier buffer for skip_gen's buf_2 input and 10 fF of wire. Its rising
+* path (nMOS, then pMOS) is made slower than its falling path by about the
+* latch's extra gate: 0.3 um nMOS against a 1 um pMOS in the first stage,
+* 1.5 um pMOS against a 1 um nMOS in the second. Set against reset is then
+* within 6 ps at tt, ss_cold and ff_hot (tap_mux bench).
 xpbuf1    middle q       vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xnbuf1    middle q       vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpbuf2    carrier middle vdd vdd sg13_lv_pmos w=1.5u   l=0.13u
+xpbuf2    carrier middle vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xnbuf2    carrier middle vss vss sg13_lv_nmos w=1u   l=0.13u
 .ends tap_mux

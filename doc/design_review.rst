@@ -184,3 +184,26 @@ corner, unless a row says otherwise.
 Case R2.2 stays open. The falling edges are inside every tap error above, but
 eight samples a corner cannot show the three-sigma tail that the case
 computes, and no separate budget of the falling edge has been run.
+
+The new tap_mux was also run through its sequences by hand, outside signoff
+(decks built like benches/tap_mux.spice, eight multiplexers on shared tap
+drivers). Code changes: 64 changes at each of tt, ss_cold and ff_hot, the
+phase pins ramping in 5 ns through 1 kohm with the ramp's middle from 3 ns
+before to 3 ns after a rising edge of one of the four taps involved, and at
+tt 96 more changes between codes 0 and 4 in 62.5 ps and then 5 ps steps
+across tap 0's and tap 4's rising edges. The shortest carrier pulse was
+0.42 ns at tt, 0.76 ns at ss_cold and 0.36 ns at ff_hot, against the kit
+flip-flop's 0.11 ns. Near a tap edge a change either adds one whole set and
+reset pair (0.4 to 0.6 ns apart) or none, and the step from one to the
+other fell inside 5 ps. At ff_hot one change (code 0 to 7, 0.5 ns before
+tap 7 rises) overlapped a set and a reset pulse by 111 ps; the set pulse
+ended last and the carrier rose cleanly. A change that ends both pulses
+within a few ps of each other can leave the latch metastable, and no
+scheme that takes the code asynchronously can exclude that. It does no
+harm here: while en is low every register of skip_gen has D equal to Q
+(the LFSR held at its seed, gate_a and gate_b low, the synchronisers
+settled), so a short clock cannot change its state. Power-up (vdd ramped
+over 1 us with the taps running, codes 0, 3, 5 and 6 at tt): the carrier
+stays low until the first set pulse, at vdd 0.64 to 0.86 V, and the
+shortest pulse after that is 123 ns. The latch itself needs a set pulse
+of about 0.12 ns at ss_cold; the pulse generators give 0.61 ns there.
