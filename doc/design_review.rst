@@ -207,3 +207,9 @@ over 1 us with the taps running, codes 0, 3, 5 and 6 at tt): the carrier
 stays low until the first set pulse, at vdd 0.64 to 0.86 V, and the
 shortest pulse after that is 123 ns. The latch itself needs a set pulse
 of about 0.12 ns at ss_cold; the pulse generators give 0.61 ns there.
+
+By hand too: the tap_mux bench at sf and fs (tt's voltage and temperature)
+gives a set against reset skew of 3.4 and 2.0 ps and a code skew of 2.3 and
+1.9 ps; with mismatch, four samples at tt give at most 20 ps for either
+(each code's multiplexer being a separate sample of mismatch there, the
+code skew is overstated) and 0.03 ns of falling shift.
