@@ -173,6 +173,11 @@ corner, unless a row says otherwise.
    * - driver, ff_hot at 0 C and ss_cold at 70 C
      - dead_time_ns, dead_time_max_ns
      - 1.53 ns and 3.99 ns
+   * - channel, tt, level 4, with the latched tap_mux
+     - phase_error_ns on all four bridge edges at codes 0, 4 and 7; idd_ua
+     - 1.01 ns (outp rising at code 7; 0.95 ns outn falling there, at most
+       0.51 ns at codes 0 and 4); 116 uA; every channel row met, 27.7
+       CPU-minutes
    * - tap_mux, tt, ss_cold and ff_hot
      - code_skew_ps, set_reset_skew_ps, falling_shift_ns
      - 0.7, 2.0 and 0.4 ps; 1.3, 5.3 and 1.4 ps; 0.002, 0.005 and
