@@ -173,7 +173,48 @@ corner, unless a row says otherwise.
    * - driver, ff_hot at 0 C and ss_cold at 70 C
      - dead_time_ns, dead_time_max_ns
      - 1.53 ns and 3.99 ns
+   * - channel, tt, level 4, with the latched tap_mux
+     - phase_error_ns on all four bridge edges at codes 0, 4 and 7; idd_ua
+     - 1.01 ns (outp rising at code 7; 0.95 ns outn falling there, at most
+       0.51 ns at codes 0 and 4); 116 uA; every channel row met, 27.7
+       CPU-minutes
+   * - tap_mux, tt, ss_cold and ff_hot
+     - code_skew_ps, set_reset_skew_ps, falling_shift_ns
+     - 0.7, 2.0 and 0.4 ps; 1.3, 5.3 and 1.4 ps; 0.002, 0.005 and
+       0.001 ns (review findings RV1 and RE1)
+   * - tap_mux, tt, ss_cold and ff_hot
+     - set and reset pulse widths; mux_idd_ua
+     - 0.46, 0.61 and 0.39 ns; 0.46, 0.40 and 0.57 uA
 
 Case R2.2 stays open. The falling edges are inside every tap error above, but
 eight samples a corner cannot show the three-sigma tail that the case
 computes, and no separate budget of the falling edge has been run.
+
+The new tap_mux was also run through its sequences by hand, outside signoff
+(decks built like benches/tap_mux.spice, eight multiplexers on shared tap
+drivers). Code changes: 64 changes at each of tt, ss_cold and ff_hot, the
+phase pins ramping in 5 ns through 1 kohm with the ramp's middle from 3 ns
+before to 3 ns after a rising edge of one of the four taps involved, and at
+tt 96 more changes between codes 0 and 4 in 62.5 ps and then 5 ps steps
+across tap 0's and tap 4's rising edges. The shortest carrier pulse was
+0.42 ns at tt, 0.76 ns at ss_cold and 0.36 ns at ff_hot, against the kit
+flip-flop's 0.11 ns. Near a tap edge a change either adds one whole set and
+reset pair (0.4 to 0.6 ns apart) or none, and the step from one to the
+other fell inside 5 ps. At ff_hot one change (code 0 to 7, 0.5 ns before
+tap 7 rises) overlapped a set and a reset pulse by 111 ps; the set pulse
+ended last and the carrier rose cleanly. A change that ends both pulses
+within a few ps of each other can leave the latch metastable, and no
+scheme that takes the code asynchronously can exclude that. It does no
+harm here: while en is low every register of skip_gen has D equal to Q
+(the LFSR held at its seed, gate_a and gate_b low, the synchronisers
+settled), so a short clock cannot change its state. Power-up (vdd ramped
+over 1 us with the taps running, codes 0, 3, 5 and 6 at tt): the carrier
+stays low until the first set pulse, at vdd 0.64 to 0.86 V, and the
+shortest pulse after that is 123 ns. The latch itself needs a set pulse
+of about 0.12 ns at ss_cold; the pulse generators give 0.61 ns there.
+
+By hand too: the tap_mux bench at sf and fs (tt's voltage and temperature)
+gives a set against reset skew of 3.4 and 2.0 ps and a code skew of 2.3 and
+1.9 ps; with mismatch, four samples at tt give at most 20 ps for either
+(each code's multiplexer being a separate sample of mismatch there, the
+code skew is overstated) and 0.03 ns of falling shift.
