@@ -1,0 +1,27 @@
+# =============================================================================
+# trim.mk  trim bench statistics and crossings, outside CI
+# =============================================================================
+
+TRIM_BUILD   := build/trim
+TRIM_SAMPLES ?= 30
+TRIM_JOBS    ?= 2
+
+.PHONY: trim-sigma trim-crossings
+
+# about 31 runs of 1 to 2 CPU-minutes
+# A row missed by a sample leaves signoff sim with a failure, which must not
+# hide the statistics; a missing or garbled log still stops trim_sigma.py.
+trim-sigma:
+	mkdir -p $(TRIM_BUILD)
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) \
+	  --out $(TRIM_BUILD)/sigma
+	$(PYTHON) benches/trim_sigma.py $(TRIM_SAMPLES) $(TRIM_BUILD)/trim_sigma.txt \
+	  $(TRIM_BUILD)/sigma/spec/trim/tt_sample_*/run.log
+
+# crossings of the trim range, then ibias within its 5 % at the locked extremes
+trim-crossings:
+	mkdir -p $(TRIM_BUILD)
+	$(SIGNOFF) sim benches/trim_crossings.toml trim --corner ff_wcs,ss_bcs,sf,fs --samples 0 \
+	  -j $(TRIM_JOBS) --out $(TRIM_BUILD)/crossings
+	$(SIGNOFF) sim $(CONFIG) trim_bias --corner ff_hot,ss_cold --at ibias_ua=9.5,10.5 \
+	  -j $(TRIM_JOBS) --out $(TRIM_BUILD)/bias
