@@ -217,13 +217,15 @@ while searchstep < 5
     let checkread = 0
     let line128 = line
     let estimate = (base + code)*line/period - base
-    let center = floor(estimate)
+    let center = floor(estimate) - 1
     let nextcode = center - 1
     let searchstep = 1
   end
 
-  * An aim beyond the DAC is held at its end, so that the detector and not
-  * the estimate decides that no code locks.
+  * The aim puts c one below the estimated last slow code, so that c + 1
+  * usually reads slow and the final code needs no further step. An aim
+  * beyond the DAC is held at its end, so that the detector and not the
+  * estimate decides that no code locks.
 
   * second aim, from a fixed delay and one in 1/current through both launches
   if searchstep = 1 & fitted = 0 & checkread = 1
@@ -236,9 +238,9 @@ while searchstep < 5
         let estimate = slope/(period - fixed) - base
       end
     end
-    if floor(estimate) <> center
+    if floor(estimate) - 1 <> center
       let checkread = 0
-      let center = floor(estimate)
+      let center = floor(estimate) - 1
     end
   end
   if checkread = 0

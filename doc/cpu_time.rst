@@ -26,9 +26,12 @@ with the bench named.
        of 1 ns that the deck now has 23.5 minutes. The aim of 10 minutes is
        missed (section 2).
    * - trim, one sample
-     - about 2.5 min
-     - 148 s at tt. The aim of 2 minutes is missed since the step limit of
-       0.25 ns (failure notes, section 6); it was 1.7 min before.
+     - about 1.5 min
+     - 90 s at tt with 5 launches, 99 s at ss_cold with 6. The search aims
+       its code from the delay at code 128 and ends with the end check of
+       cal_ctrl, about 3.2 us of transient against 5.5 us for the full SAR
+       (148 s). The step limit of 0.25 ns sets about 25 s a microsecond, so
+       the aim of well under a minute is missed.
    * - driver
      - about 45 s
      -

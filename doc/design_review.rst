@@ -97,8 +97,11 @@ in signoff/pending.
      - major
      - Bits 6 and 5 take three periods, and the bias settles to a quarter LSB
        before each launch.
-     - Built into cal_ctrl and the trim bench's schedule. The bias residual
-       at each launch is not printed yet. idd_ua of the channel at tt: run.
+     - Built into cal_ctrl and the trim bench's schedule. The trim bench
+       prints the bias residual at each launch (bias_residual_lsb): at tt a
+       launch 125 ns after a step of 1 to 3 LSB finds nbias 0.8 to 1.8 LSB
+       from settled, so the aim is not met yet. idd_ua of the channel at tt:
+       run.
    * - DR10
      - The transducer's ring-down bows the charge curve to an 8.3 %
        residue against the 5 % of a stretch row.
