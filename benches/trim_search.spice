@@ -81,7 +81,6 @@ let maxlaunch  = 16
 let maxretry   = 4
 let launchtime = vector(16)*0
 let launchcode = vector(16)*0
-let launchslow = vector(16)*0
 let launchline = vector(16)*0 - 1
 let launchlead = vector(16)*0 - 1
 let launchstep = vector(16)*0
@@ -191,7 +190,6 @@ while searchstep < 5
   end
   let launchtime[count] = launch
   let launchcode[count] = code
-  let launchslow[count] = slow
   let launchline[count] = line
   let launchlead[count] = lead
   let launchstep[count] = codestep

@@ -27,11 +27,12 @@ with the bench named.
        missed (section 2).
    * - trim, one sample
      - about 1.5 min
-     - 90 s at tt with 5 launches, 99 s at ss_cold with 6. The search aims
-       its code from the delay at code 128 and ends with the end check of
-       cal_ctrl, about 3.2 us of transient against 5.5 us for the full SAR
-       (148 s). The step limit of 0.25 ns sets about 25 s a microsecond, so
-       the aim of well under a minute is missed.
+     - 71 s at tt with 5 launches (2.7 us of transient), 113 s at ss_cold
+       and 109 s at ff_hot with 6, and about 90 s a mismatch sample at tt
+       (6 or 7 launches). The search aims its code from the delay at code
+       128 and ends with the end check of cal_ctrl, against 5.5 us of
+       transient for the full SAR (148 s). The step limit of 0.25 ns sets
+       about 25 s a microsecond, so the aim of well under a minute is missed.
    * - driver
      - about 45 s
      -
