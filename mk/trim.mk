@@ -21,7 +21,7 @@ trim-sigma:
 # crossings of the trim range, then ibias within its 5 % at the locked extremes
 trim-crossings:
 	mkdir -p $(TRIM_BUILD)
-	$(SIGNOFF) sim benches/trim_crossings.toml trim --corner ff_wcs,ss_bcs,sf,fs --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) trim --corner ff_wcs_hot,ss_bcs_cold,sf_typ,fs_typ --samples 0 \
 	  -j $(TRIM_JOBS) --out $(TRIM_BUILD)/crossings
-	$(SIGNOFF) sim $(CONFIG) trim_bias --corner ff_hot,ss_cold --at ibias_ua=9.5,10.5 \
+	$(SIGNOFF) sim $(CROSSINGS) trim --corner ff_hot,ss_cold --at ibias_ua=9.5,10.5 --samples 0 \
 	  -j $(TRIM_JOBS) --out $(TRIM_BUILD)/bias
