@@ -138,7 +138,133 @@ A second reading of the plan gave two more cases.
        edge near 0.25 % at one sigma.
      - Trim bench prints the falling error of each tap. See section 3.
 
-3 Results of the covering runs
+3 Findings of the review at the first landing
+---------------------------------------------
+
+The whole channel was reviewed once it met its rows on the schematic, with
+runs made for the review: eight trim samples a corner, a 30-sample run of
+the line at a fixed code, the line at fixed codes over seven corners and
+crossings, the DAC transfer, the detector's flip point and the driver at
+its crossings. The plan changed with the findings, and that change was
+reviewed in turn (RE1 to RE4). The table below gives each finding with its
+severity, fix and covering run, and whether that run has been made on the
+current circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and run
+   * - RV1
+     - The trim aligns rising edges only, while the carrier's falling edge
+       (the B half) came from a falling tap edge, with about twice the
+       mismatch (1.59 ns at three sigma at tt on falling edges).
+     - serious
+     - Both halves are timed by rising edges. tap_mux sets the carrier
+       latch from tap k and resets it from tap (k + 4) mod 8 through short
+       pulses, and tap_error_ns counts rising edges.
+     - tap_mux bench at the three corners: falling edge moved 3 ns shifts
+       the carrier by at most 0.005 ns; run. Channel phase error on all
+       four bridge edges: see section 4. make trim-sigma (30 samples at
+       tt): see section 4.
+   * - RV2
+     - With no mismatch the rising taps formed a period-four pattern, up to
+       0.51 ns at tt, which the search cannot see.
+     - major
+     - Cause found (failure note 10): the lead stage and the end dummy
+       shared the line's bias lines and kicked them while stages 1, 4, 5
+       and 8 ramped. They now have bias lines of their own, the dummy is a
+       whole stage and the tap buffer drives harder.
+     - Row tap_pattern (0.15 ns, no mismatch, each corner) on the trim
+       bench; the line bench at the lock codes: see section 4.
+   * - RV3
+     - The tap buffer's first inverter (1 by 1 um and 0.5 by 1 um) gave
+       0.1 to 0.15 ns of threshold mismatch per tap on the slow ramp.
+     - major
+     - First inverter of 2 by 1.5 um and 1 by 1.5 um.
+     - Line bench, 8 samples at tt: 0.066 ns pooled (one sigma), against
+       0.07 ns; run. The 30-sample trim run: see section 4.
+   * - RV4
+     - The trimmed tap 8 spread with a sigma of 0.61 ns at ff_hot. Each DAC
+       bit was one 0.3 um device with m = 2^k, and the kit varies W by
+       4 nm per instance whatever m is.
+     - major
+     - Every matched group of the DAC is one device of 2^k fingers of the
+       unit width. The trim bench ends as cal_ctrl does and prints the bias
+       residual at each launch.
+     - Line bench, 8 samples at tt at a fixed code: delay spread 0.22 %
+       (one sigma), down from 1.3 %; run. The 30-sample trim run still
+       finds one sample whose DAC steps about 4 LSB at the MSB carry
+       (listed in signoff/pending).
+   * - RV5
+     - The code that brings tap 8 to 250 ns reached 229 at ff with wcs,
+       1.32 V and 70 C, two sigma from the top of the codes.
+     - major
+     - Base of 227 units and reference of 95. The crossings lock between
+       codes 27 and 221 with ibias 5 % either way (line bench).
+     - make trim-crossings: see section 4.
+   * - RV6
+     - At ff_hot with 8 uA the line lagged 382 ns at code 128, the detector
+       read fast and the search ended on a false lock two periods long.
+     - serious
+     - The detector's second sampler takes tap 3 on the rising edge of
+       tap 0 (late), and cal_ctrl reads a late line as slow. The low end
+       check needs dec itself low (failure note 9).
+     - Rows false_lock_low_bias (ff_hot, 8 uA) and false_lock_high_bias
+       (ss_cold, 12 uA) on the trim bench; logic bench cases of a line at
+       1.32 and 1.56 periods at code 128; run, 0 failures.
+   * - RV7
+     - The channel's phase error moved by 0.4 ns between step limits of
+       1 and 0.5 ns.
+     - major
+     - The channel deck takes accuracy = 2 to halve its step limit and
+       both tolerances.
+     - make channel-accuracy at tt: see section 4.
+   * - RV8
+     - CI took 196 core-minutes before the extracted core, the model, the
+       flow or any fault existed.
+     - serious
+     - Charge tolerance of 1 fC in the channel (30 % less time than
+       0.1 fC on a slice), a whole LFSR cycle only at tt, and a trim
+       search that aims the code before the end check (5 to 11 launches
+       in place of 22).
+     - The record of CPU time; the aims still missed are listed in
+       signoff/pending.
+   * - RV9
+     - vddh through 2 nH and 0.3 ohm rings to 4.26 V at ff and 0 C.
+     - major
+     - Local decoupling and a supply requirement in the datasheet.
+     - The supply bench: not built (listed in signoff/pending).
+   * - RE1
+     - A latch that takes the tree outputs as levels waits for the other
+       tap's falling edge.
+     - serious
+     - Set and reset by pulses from the rising edges (0.46 ns at tt,
+       0.61 ns at ss_cold, 0.39 ns at ff_hot).
+     - tap_mux bench, falling_shift_ns; run at the three corners.
+   * - RE2
+     - The tolerant end check accepted a code two LSB slow.
+     - major
+     - cal_ctrl reads c + 1 again after the check and keeps it if it reads
+       slow. The trim bench ends the same way.
+     - Logic bench, case of the first fast code at 103 with slow settling:
+       ends on 102; run, 0 failures.
+   * - RE3
+     - The channel's budget contradicted its schedule.
+     - major
+     - A whole LFSR cycle at code 7 only at tt; charge tolerance of 1 fC.
+     - The record of CPU time.
+   * - RE4
+     - The error budget understated its rows.
+     - minor
+     - Budget recomputed in the plan (2.05 ns against 2.5 ns).
+     - The 30-sample trim run and the bias residual: see section 4.
+
+4 Results of the covering runs
 ------------------------------
 
 The figures below come from `signoff sim` on the schematic, one bench at one

@@ -98,3 +98,24 @@ periods), which read slow on late alone, so the search and the end check
 settled on that boundary. The end check now requires code c - 1 to read slow
 on dec itself, with late low, and the stuck detector restarts the search for
 ever, as before (logic bench, RTL and netlist, 0 failures).
+
+10 Period-four pattern of the tap errors
+----------------------------------------
+
+With no mismatch the rising tap errors after trim formed a period-four
+pattern, up to 0.51 ns at tt, although every stage is the same circuit. The
+lead stage and the end dummy shared the line's bias lines. At lock the lead
+switches together with stage 8 and, through the other edge, with stage 4,
+the dummy with stages 1 and 5, and the lead's first half switches on the
+sharp edge of ref. These extra transitions kicked pbias and nbias while
+those stages ramped. Two end effects added to it: the dummy half had no
+buffer and no half after it, so stage 8 ran 0.27 ns slow, and the tap 0
+buffer drives the detector's two clock inputs and ran 0.2 ns late.
+
+The runs that found it were copies of the line bench at tt and code 128.
+Giving the lead and the dummy their own bias lines cut the worst tap from
+0.24 to 0.12 ns, where neither change alone did. A stiffer main line
+(1 nF) changed nothing. The fix is bias lines of their own for the lead and
+the dummy, with 1.4 pF of MIM decoupling each, a whole dummy stage, and a
+tap buffer output of 4 by 2 um. The line bench at the lock codes gives
+0.083, 0.124 and 0.129 ns at tt, ss_cold and ff_hot.
