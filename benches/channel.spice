@@ -32,8 +32,11 @@
 * held to 1 ns, because a longer step at ff_hot failed in a way that no
 * smaller retry recovered from. accuracy = 2 halves the step limit and both
 * tolerances, to show how far the figures move.
+* The options are literal because a .option with an expression loses to the
+* project's reltol of 1e-4, which triples the time points.
 .param accuracy   = 1
-.option reltol={1e-3/accuracy} chgtol={1e-15/accuracy}
+.csparam accuracy = {accuracy}
+.option reltol=1e-3 chgtol=1e-15
 
 * supplies
 vdd  vdd  0 {vdd}
@@ -87,6 +90,9 @@ cm motional2 outn 15.9p
 set num_threads=1
 * d_cosim would hold trtol at 1
 set xtrtol=7
+if accuracy > 1
+  option reltol=5e-4 chgtol=5e-16
+end
 run
 rusage time
 set wr_singlescale
