@@ -1,0 +1,578 @@
+# =============================================================================
+# dtc_core.tcl  Magic layout of the DTC core
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Drawing primitives
+# -----------------------------------------------------------------------------
+
+proc rect {layers x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    foreach layer $layers { paint $layer }
+}
+
+proc hline {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# via stack from metal $from up to metal $to, metals painted before each cut;
+# the metals in between get pads of the minimum area
+proc stack {x y from to {width 0.3} {height 0.3}} {
+    set cuts {0 via1 via2 via3 via4 via5}
+    for {set level $from} {$level < $to} {incr level} {
+        set pad_width $width
+        set pad_height $height
+        if {$to - $from > 1} {
+            set pad_width [expr {max($width, 0.38)}]
+            set pad_height [expr {max($height, 0.38)}]
+        }
+        rect [list metal$level metal[expr {$level + 1}]] \
+            [expr {$x - $pad_width / 2.0}] [expr {$y - $pad_height / 2.0}] \
+            [expr {$x + $pad_width / 2.0}] [expr {$y + $pad_height / 2.0}]
+        rect [list metal$level metal[expr {$level + 1}] [lindex $cuts $level]] \
+            [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
+}
+
+# gate bar pads are short, to keep the spacing to the drain strips
+proc gate_stack {x y to} {
+    stack $x $y 2 3 0.4 0.24
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$to > 3} { stack $x $y 3 $to }
+}
+
+proc substrate_tap {x1 y1 x2 y2} {
+    rect {} $x1 $y1 $x2 $y2
+    sg13g2::subconn_draw
+}
+
+proc well_tap {x1 y1 x2 y2} {
+    rect {nwell} [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect {nsd} [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect {nsc} $x1 $y1 $x2 $y2
+    rect {metal1} [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# A generated device is centred on (cx, cy). Its fingers are vertical, with
+# source and drain strips on metal1 and metal2 and a gate bar above and below.
+proc device {name type w l nf cx cy {extra {}}} {
+    global device_size device_info
+    if {$type eq "cap_cmim"} {
+        set params [list w $w l $l]
+    } else {
+        set params [dict merge [list w $w l $l nf $nf m 1] $extra]
+        if {$nf > 1} { dict set params conn_gates 1 }
+    }
+    set key "$type $params"
+    if {![info exists device_size($key)]} {
+        box values 0 0 0 0
+        set probe [magic::gencell_create $type sg13g2 $params 0]
+        select cell $probe
+        set bounds [box values]
+        delete
+        set device_size($key) [list [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
+                                    [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+    }
+    lassign $device_size($key) width height
+    set llx [expr {round(($cx - $width / 2.0) * 200.0) / 200.0}]
+    set lly [expr {round(($cy - $height / 2.0) * 200.0) / 200.0}]
+    box values $llx $lly $llx $lly
+    set instance [magic::gencell_create $type sg13g2 $params 0]
+    select cell $instance
+    identify $name
+    select clear
+    set device_info($name) [list $cx $cy $w $l $nf]
+}
+
+# x of source or drain strip k, counted from the left
+proc strip {name k} {
+    global device_info
+    lassign $device_info($name) cx cy w l nf
+    set pitch [expr {$l + 0.38}]
+    return [expr {$cx - $nf * $pitch / 2.0 + $k * $pitch}]
+}
+
+proc gate_top {name} {
+    global device_info
+    lassign $device_info($name) cx cy w
+    return [expr {$cy + $w / 2.0 + 0.22}]
+}
+
+proc gate_bottom {name} {
+    global device_info
+    lassign $device_info($name) cx cy w
+    return [expr {$cy - $w / 2.0 - 0.22}]
+}
+
+proc centre_x {name} {
+    global device_info
+    return [lindex $device_info($name) 0]
+}
+
+# metal2 stub from a gate bar out to x, ending in a via to metal3; it is
+# moved off the bar's centre to clear the ends of the drain strips
+proc gate_stub {name side x} {
+    if {$side eq "top"} {
+        set y [expr {[gate_top $name] + 0.08}]
+    } else {
+        set y [expr {[gate_bottom $name] - 0.08}]
+    }
+    hline metal2 $y [centre_x $name] $x 0.22
+    stack $x $y 2 3
+    return $y
+}
+
+# The unused gate bar of a short device is below the metal2 minimum area.
+proc gate_patch {name side} {
+    set x [centre_x $name]
+    if {$side eq "top"} {
+        set y [gate_top $name]
+        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.14}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    } else {
+        set y [gate_bottom $name]
+        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.14}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Delay stage
+# -----------------------------------------------------------------------------
+
+# Rows, bottom to top: substrate tap, starving nMOS, switch and buffer nMOS,
+# signal tracks, switch and buffer pMOS, starving pMOS, well tap, ramp
+# capacitors. Metal3 runs vertically and metal4 horizontally.
+set stage(width)      39.0
+set stage(tap)        0.65
+set stage(nsource)    5.0
+set stage(nbias)      2.78
+set stage(nswitch)    11.0
+set stage(track_in)   14.2
+set stage(track_mid)  15.2
+set stage(track_out)  16.2
+set stage(pswitch)    21.0
+set stage(psource)    29.0
+set stage(pbias)      32.22
+set stage(welltap)    34.15
+set stage(plate)      35.75
+set stage(ramp)       40.85
+set stage(capbus)     45.5
+
+proc vss_drop {x y} {
+    global stage
+    stack $x $y 2 3
+    vline metal3 $x $stage(tap) $y
+    stack $x $stage(tap) 1 4
+}
+
+proc vdd_rise {x y} {
+    global stage
+    stack $x $y 2 3
+    vline metal3 $x $y $stage(welltap)
+    stack $x $stage(welltap) 1 4
+}
+
+# starved half centred on x; returns the x of its input line
+proc delay_half {prefix x} {
+    global stage
+    device ${prefix}ns sg13_lv_nmos 4 10  1 $x $stage(nsource)
+    device ${prefix}nw sg13_lv_nmos 4 1   1 $x $stage(nswitch)
+    device ${prefix}pw sg13_lv_pmos 4 1   1 $x $stage(pswitch)
+    device ${prefix}ps sg13_lv_pmos 6 4   1 $x $stage(psource)
+    device ${prefix}c  cap_cmim     6.7 6.7 1 $x $stage(ramp)
+
+    # supplies and bias
+    vss_drop [strip ${prefix}ns 0] $stage(nsource)
+    vdd_rise [strip ${prefix}ps 0] $stage(psource)
+    gate_stack $x $stage(nbias) 4
+    gate_stack $x $stage(pbias) 4
+
+    # nMOS source node
+    set source [strip ${prefix}ns 1]
+    set switch [strip ${prefix}nw 1]
+    stack $source $stage(nsource) 2 3
+    vline metal3 $source $stage(nsource) $stage(nswitch)
+    stack $source $stage(nswitch) 3 4
+    hline metal4 $stage(nswitch) $source $switch
+    stack $switch $stage(nswitch) 2 4
+
+    # pMOS source node
+    set source [strip ${prefix}ps 1]
+    set switch [strip ${prefix}pw 1]
+    stack $source $stage(psource) 2 3
+    vline metal3 $source $stage(psource) $stage(pswitch)
+    stack $source $stage(pswitch) 3 4
+    hline metal4 $stage(pswitch) $source $switch
+    stack $switch $stage(pswitch) 2 4
+
+    # output up to the ramp capacitor's top plate
+    set output [strip ${prefix}nw 0]
+    stack $output $stage(nswitch) 2 3
+    stack $output $stage(pswitch) 2 3
+    vline metal3 $output $stage(nswitch) $stage(plate)
+    stack $output $stage(plate) 3 5
+    rect {metal5 metal6} [expr {$output - 0.85}] [expr {$stage(plate) - 0.85}] \
+        [expr {$output + 0.85}] [expr {$stage(plate) + 0.85}]
+    rect {via5} [expr {$output - 0.31}] [expr {$stage(plate) - 0.31}] \
+        [expr {$output + 0.31}] [expr {$stage(plate) + 0.31}]
+    rect {metal6} [expr {$output - 0.85}] $stage(plate) [expr {$output + 0.85}] $stage(ramp)
+
+    # input
+    set input [expr {$x + 1.6}]
+    set low  [gate_stub ${prefix}nw top $input]
+    set high [gate_stub ${prefix}pw bottom $input]
+    vline metal3 $input $low $high
+    return [list $input $output]
+}
+
+# two-inverter tap buffer, first inverter centred on x; returns the x of its
+# input line and of its output line
+proc tap_buffer {prefix x} {
+    global stage
+    set second [expr {$x + 3.0}]
+    device ${prefix}n1 sg13_lv_nmos 1 1.5  1 $x $stage(nswitch)
+    device ${prefix}p1 sg13_lv_pmos 2 1.5  1 $x $stage(pswitch)
+    device ${prefix}n2 sg13_lv_nmos 2 0.13 1 $second $stage(nswitch)
+    device ${prefix}p2 sg13_lv_pmos 4 0.13 1 $second $stage(pswitch)
+
+    # supplies
+    vss_drop [strip ${prefix}n1 0] $stage(nswitch)
+    vdd_rise [strip ${prefix}p1 0] $stage(pswitch)
+    vss_drop [strip ${prefix}n2 0] [expr {$stage(nswitch) - 0.5}]
+    vdd_rise [strip ${prefix}p2 0] [expr {$stage(pswitch) + 0.5}]
+
+    # input
+    set input [expr {$x - 1.6}]
+    set low  [gate_stub ${prefix}n1 top $input]
+    set high [gate_stub ${prefix}p1 bottom $input]
+    vline metal3 $input $low $high
+
+    # middle node
+    set middle [expr {$x + 1.6}]
+    foreach {name y} [list ${prefix}n1 $stage(nswitch) ${prefix}p1 $stage(pswitch)] {
+        set drain [strip $name 1]
+        stack $drain $y 2 3
+        hline metal3 $y $drain $middle
+    }
+    vline metal3 $middle $stage(nswitch) $stage(pswitch)
+    gate_stub ${prefix}n2 top $middle
+    gate_stub ${prefix}p2 bottom $middle
+    gate_patch ${prefix}n2 bottom
+    gate_patch ${prefix}p2 top
+
+    # output
+    set output [strip ${prefix}n2 1]
+    stack $output [expr {$stage(nswitch) + 0.5}] 2 3
+    stack $output [expr {$stage(pswitch) - 0.5}] 2 3
+    vline metal3 $output [expr {$stage(nswitch) + 0.5}] [expr {$stage(pswitch) - 0.5}]
+    return [list $input $output]
+}
+
+proc draw_stage {} {
+    global stage
+    set width $stage(width)
+    load dtc_stage
+
+    lassign [delay_half first  6.0]  first_in first_out
+    lassign [delay_half second 18.0] second_in second_out
+    lassign [tap_buffer balance 26.0] balance_in balance_out
+    lassign [tap_buffer buffer 33.0]  buffer_in buffer_out
+
+    # tap output down below the row
+    vline metal3 $buffer_out -1.0 [expr {$stage(nswitch) + 0.5}]
+
+    # signal tracks
+    hline metal4 $stage(track_in) 0 $first_in 0.3
+    stack $first_in $stage(track_in) 3 4
+
+    hline metal4 $stage(track_mid) $first_out $balance_in 0.3
+    foreach x [list $first_out $second_in $balance_in] { stack $x $stage(track_mid) 3 4 }
+
+    set jog [expr {$width - 0.6}]
+    hline metal4 $stage(track_out) $second_out $jog 0.3
+    foreach x [list $second_out $buffer_in $jog] { stack $x $stage(track_out) 3 4 }
+    vline metal3 $jog $stage(track_in) $stage(track_out)
+    stack $jog $stage(track_in) 3 4
+    hline metal4 $stage(track_in) $jog $width 0.3
+
+    # supply and bias lines, broken at the cell edges
+    set left 0.5
+    set right [expr {$width - 0.5}]
+    hline metal4 $stage(tap)     $left $right 0.5
+    hline metal4 $stage(nbias)   $left $right 0.4
+    hline metal4 $stage(pbias)   $left $right 0.4
+    hline metal4 $stage(welltap) $left $right 0.5
+
+    # taps and well
+    substrate_tap 0.3 [expr {$stage(tap) - 0.15}] [expr {$width - 0.3}] [expr {$stage(tap) + 0.15}]
+    rect {nwell} 0 17.4 $width 34.7
+    well_tap 0.3 [expr {$stage(welltap) - 0.15}] [expr {$width - 0.3}] [expr {$stage(welltap) + 0.15}]
+
+    # capacitor bottom plates to vss
+    rect {metal5} $left 44.75 $right 46.3
+    set drop [expr {$width - 0.7}]
+    vline metal5 $drop $stage(tap) 46.0 0.6
+    stack $drop $stage(tap) 4 5
+}
+
+# -----------------------------------------------------------------------------
+# Delay line
+# -----------------------------------------------------------------------------
+
+# Ten stages in a row: the lead stage, stages 1 to 8 and the dummy stage.
+# The lead and dummy stages take the lead bias lines, fed from the left and
+# over the top. The line bias crosses the lead stage over the top as well.
+set line(stages)    10
+set line(feed_n)    48.2
+set line(feed_p)    48.9
+set line(lead_n)    49.6
+set line(lead_p)    50.3
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# metal4 feed at height y from x_from to a drop at x_drop, down on metal3
+# to the bus at height bus
+proc feed {y x_from x_drop bus} {
+    hline metal4 $y $x_from $x_drop 0.4
+    stack $x_drop $y 3 4
+    vline metal3 $x_drop $y $bus 0.3
+    stack $x_drop $bus 3 4
+}
+
+# returns the x of the right end of the row
+proc draw_line {x_feed} {
+    global stage line
+    set pitch $stage(width)
+    for {set k 0} {$k < $line(stages)} {incr k} {
+        box values [expr {$k * $pitch}] 0 [expr {$k * $pitch}] 0
+        getcell dtc_stage child 0 0 parent [expr {$k * $pitch}] 0
+    }
+    set last [expr {$line(stages) * $pitch}]
+
+    # supply bridges between stages, bias bridges between stages 1 to 8
+    for {set k 1} {$k < $line(stages)} {incr k} {
+        set x [expr {$k * $pitch}]
+        hline metal4 $stage(tap)     [expr {$x - 0.6}] [expr {$x + 0.6}] 0.5
+        hline metal4 $stage(welltap) [expr {$x - 0.6}] [expr {$x + 0.6}] 0.5
+        rect metal5 [expr {$x - 0.6}] 44.75 [expr {$x + 0.6}] 46.3
+        if {$k >= 2 && $k <= $line(stages) - 2} {
+            hline metal4 $stage(nbias) [expr {$x - 0.6}] [expr {$x + 0.6}] 0.4
+            hline metal4 $stage(pbias) [expr {$x - 0.6}] [expr {$x + 0.6}] 0.4
+        }
+    }
+
+    # line bias over the lead stage into stage 1
+    feed $line(feed_n) $x_feed [expr {$pitch + 0.25}] $stage(nbias)
+    feed $line(feed_p) $x_feed [expr {$pitch + 0.85}] $stage(pbias)
+
+    # lead bias over the row into the dummy stage
+    feed $line(lead_n) $x_feed [expr {$last + 0.8}] $stage(nbias)
+    hline metal4 $stage(nbias) [expr {$last - 0.6}] [expr {$last + 0.8}] 0.4
+    feed $line(lead_p) $x_feed [expr {$last + 1.4}] $stage(pbias)
+    hline metal4 $stage(pbias) [expr {$last - 0.6}] [expr {$last + 1.4}] 0.4
+    return $last
+}
+
+# port labels of the row; taps are labelled below the row
+proc label_line {} {
+    global stage line
+    set pitch $stage(width)
+    pin ref metal4 -0.5 [expr {$stage(track_in) - 0.15}] 0.3 [expr {$stage(track_in) + 0.15}]
+    for {set k 0} {$k < $line(stages) - 1} {incr k} {
+        set x [expr {$k * $pitch + 36.255}]
+        pin tap$k metal3 [expr {$x - 0.1}] -1.1 [expr {$x + 0.1}] -0.8
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Buses and wired devices
+# -----------------------------------------------------------------------------
+
+# A bus is a metal4 line at a fixed height. Every tap on it widens its
+# extent, and draw_buses paints it once all taps are known.
+proc bus_tap {net y x} {
+    global buses
+    set key [list $net $y]
+    if {[info exists buses($key)]} {
+        lassign $buses($key) low high
+        set buses($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set buses($key) [list $x $x]
+    }
+    stack $x $y 3 4
+}
+
+proc draw_buses {} {
+    global buses
+    foreach key [array names buses] {
+        lassign $key net y
+        lassign $buses($key) low high
+        hline metal4 $y [expr {$low - 0.3}] [expr {$high + 0.3}] 0.4
+    }
+}
+
+proc riser {x y bus net} {
+    vline metal3 $x $y $bus
+    bus_tap $net $bus $x
+}
+
+# Wired MOS device. Each terminal is a list of net and bus height; source
+# and drain combs run on metal3 to risers at the left and right, and the
+# gate leaves from the bar that faces its bus.
+proc mos {name type width length fingers x y source drain gate} {
+    device $name $type $width $length $fingers $x $y
+    lassign $source source_net source_bus
+    lassign $drain drain_net drain_bus
+    lassign $gate gate_net gate_bus
+    set first [strip $name 0]
+    set last [strip $name $fingers]
+
+    if {$width < 1.0} {
+        # narrow strips: patches reach out of the device, sideways
+        set source_x [expr {$first - 0.5}]
+        set drain_x [expr {$last + 0.5}]
+        rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
+        rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
+        stack $source_x $y 1 3 0.3 0.24
+        stack $drain_x $y 1 3 0.3 0.24
+        set source_y $y
+        set drain_y $y
+    } elseif {$fingers == 1} {
+        set source_x $first
+        set drain_x $last
+        stack $source_x $y 2 3 0.26 0.3
+        stack $drain_x $y 2 3 0.26 0.3
+        set source_y $y
+        set drain_y $y
+    } else {
+        set source_x [expr {$first - 0.6}]
+        set drain_x [expr {$last + 0.6}]
+        set source_y [expr {$y + $width / 4.0}]
+        set drain_y [expr {$y - $width / 4.0}]
+        set last_source $first
+        set first_drain ""
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set x_strip [strip $name $k]
+            if {$k % 2 == 0} {
+                stack $x_strip $source_y 2 3 0.26 0.6
+                set last_source $x_strip
+            } else {
+                stack $x_strip $drain_y 2 3 0.26 0.6
+                if {$first_drain eq ""} { set first_drain $x_strip }
+            }
+        }
+        hline metal3 $source_y $source_x $last_source
+        hline metal3 $drain_y $first_drain $drain_x
+    }
+    set gate_x [expr {$source_x - 0.6}]
+
+    set side [expr {$gate_bus > $y ? "top" : "bottom"}]
+    set gate_y [gate_stub $name $side $gate_x]
+    if {$fingers > 1} { hline metal2 $gate_y $gate_x [strip $name [expr {$fingers - 1}]] 0.22 }
+    riser $gate_x $gate_y $gate_bus $gate_net
+    riser $source_x $source_y $source_bus $source_net
+    riser $drain_x $drain_y $drain_bus $drain_net
+    return [list $gate_x $source_x $drain_x]
+}
+
+# -----------------------------------------------------------------------------
+# Unit array
+# -----------------------------------------------------------------------------
+
+# Bottom devices of bits 0 to 7 in an 8 by 32 core of 0.3 um by 18 um units,
+# in a ring of dummy units. Units come in pairs placed symmetrically about
+# the centre, and the pairs of the upper half go to bits 7, 6, ... by the
+# trailing zeros of their index, which interleaves every bit over the core.
+# Bit 0 has one unit, and its partner is a dummy.
+set array(columns)  10
+set array(rows)     34
+set array(pitch_x)  24.8
+set array(pitch_y)  1.3
+
+proc unit_bit {column row} {
+    global array
+    set columns [expr {$array(columns) - 2}]
+    set rows [expr {$array(rows) - 2}]
+    set c [expr {$column - 1}]
+    set r [expr {$row - 1}]
+    if {$c < 0 || $r < 0 || $c >= $columns || $r >= $rows} { return dummy }
+    if {$r >= $rows / 2} {
+        set c [expr {$columns - 1 - $c}]
+        set r [expr {$rows - 1 - $r}]
+        set partner 1
+    } else {
+        set partner 0
+    }
+    set index [expr {$r * $columns + $c + 1}]
+    set zeros 0
+    while {$index % 2 == 0} { set index [expr {$index / 2}]; incr zeros }
+    if {$zeros == 7 && $partner} { return dummy }
+    return [expr {7 - $zeros}]
+}
+
+# array with its lower-left corner at (x0, y0); buses below it
+proc draw_array {x0 y0} {
+    global array dac
+    for {set column 0} {$column < $array(columns)} {incr column} {
+        set x [expr {$x0 + 10.2 + $column * $array(pitch_x)}]
+        set source_x [expr {$x - 9.69}]
+        set track0 [expr {$x + 10.3}]
+        set top [expr {$y0 + 0.65 + ($array(rows) - 1) * $array(pitch_y)}]
+        for {set row 0} {$row < $array(rows)} {incr row} {
+            set y [expr {$y0 + 0.65 + $row * $array(pitch_y)}]
+            set name unit_${column}_$row
+            device $name sg13_lv_nmos 0.3 18 1 $x $y
+            set first [strip $name 0]
+            set last [strip $name 1]
+            rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
+            rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
+            stack $source_x $y 1 3 0.3 0.24
+            stack [expr {$last + 0.5}] $y 1 2 0.3 0.24
+            gate_stack $x [gate_top $name] 3
+
+            set bit [unit_bit $column $row]
+            set track [expr {$track0 + ($bit eq "dummy" ? 8 : $bit) * 0.5}]
+            hline metal2 $y [expr {$last + 0.5}] $track 0.24
+            stack $track $y 2 3 0.3 0.24
+        }
+
+        # vertical lines down to the buses
+        riser $source_x $top $dac(vss_top) vss
+        riser $x $top $dac(ibias) ibias
+        for {set bit 0} {$bit < 8} {incr bit} {
+            riser [expr {$track0 + $bit * 0.5}] $top [lindex $dac(tails) $bit] tail$bit
+        }
+        riser [expr {$track0 + 4.0}] $top $dac(vss_top) vss
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Top
+# -----------------------------------------------------------------------------
+
+units microns
+snap internal
+draw_stage
+load dtc_core
+draw_line -3.0
+label_line
+
+writeall force
+gds write dtc_core.gds
+quit -noprompt
