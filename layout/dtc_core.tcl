@@ -449,8 +449,10 @@ proc mos {name type width length fingers x y source drain gate} {
         set drain_x [expr {$last + 0.5}]
         rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
         rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
-        stack $source_x $y 1 3 0.3 0.24
-        stack $drain_x $y 1 3 0.3 0.24
+        foreach x_via [list $source_x $drain_x] {
+            stack $x_via $y 1 2 0.3 0.24
+            stack $x_via $y 2 3 0.3 0.24
+        }
         set source_y $y
         set drain_y $y
     } elseif {$fingers == 1} {
@@ -505,6 +507,15 @@ set array(rows)     34
 set array(pitch_x)  24.8
 set array(pitch_y)  1.3
 
+# A row of substrate taps runs below, across the middle and above the
+# array, so that every unit is within the latch-up distance of one.
+proc unit_y {y0 row} {
+    global array
+    set y [expr {$y0 + 0.65 + $row * $array(pitch_y)}]
+    if {$row >= $array(rows) / 2} { set y [expr {$y + $array(pitch_y)}] }
+    return $y
+}
+
 proc unit_bit {column row} {
     global array
     set columns [expr {$array(columns) - 2}]
@@ -533,45 +544,286 @@ proc draw_array {x0 y0} {
         set x [expr {$x0 + 10.2 + $column * $array(pitch_x)}]
         set source_x [expr {$x - 9.69}]
         set track0 [expr {$x + 10.3}]
-        set top [expr {$y0 + 0.65 + ($array(rows) - 1) * $array(pitch_y)}]
+        set top [unit_y $y0 [expr {$array(rows) - 1}]]
         for {set row 0} {$row < $array(rows)} {incr row} {
-            set y [expr {$y0 + 0.65 + $row * $array(pitch_y)}]
+            set y [unit_y $y0 $row]
             set name unit_${column}_$row
             device $name sg13_lv_nmos 0.3 18 1 $x $y
             set first [strip $name 0]
             set last [strip $name 1]
             rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
             rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
-            stack $source_x $y 1 3 0.3 0.24
+            stack $source_x $y 1 2 0.3 0.24
+            stack $source_x $y 2 3 0.3 0.24
             stack [expr {$last + 0.5}] $y 1 2 0.3 0.24
-            gate_stack $x [gate_top $name] 3
-
             set bit [unit_bit $column $row]
+            if {$bit eq "dummy"} {
+                # dummy gate tied to its source on metal2, under the gate line
+                set stub_y [expr {[gate_top $name] + 0.08}]
+                hline metal2 $stub_y $source_x [expr {$x - 8.0}] 0.22
+                vline metal2 $source_x $y $stub_y 0.3
+            } else {
+                gate_stack $x [gate_top $name] 3
+            }
             set track [expr {$track0 + ($bit eq "dummy" ? 8 : $bit) * 0.5}]
             hline metal2 $y [expr {$last + 0.5}] $track 0.24
             stack $track $y 2 3 0.3 0.24
         }
 
         # vertical lines down to the buses
-        riser $source_x $top $dac(vss_top) vss
-        riser $x $top $dac(ibias) ibias
+        riser $source_x [expr {$y0 + 45.75}] $dac(vss_top) vss
+        foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 45.75}]] {
+            stack $source_x $y 1 3
+        }
+        riser $x [expr {$top + 0.4}] $dac(ibias_array) ibias
         for {set bit 0} {$bit < 8} {incr bit} {
-            riser [expr {$track0 + $bit * 0.5}] $top [lindex $dac(tails) $bit] tail$bit
+            riser [expr {$track0 + $bit * 0.5}] $top [lindex $dac(tails_array) $bit] tail$bit
         }
         riser [expr {$track0 + 4.0}] $top $dac(vss_top) vss
     }
+    # links from the array's buses to the buses of the steering cells
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set x [expr {$x0 - 1.0 - 0.6 * $bit}]
+        bus_tap tail$bit [lindex $dac(tails_array) $bit] $x
+        riser $x [lindex $dac(tails_array) $bit] [lindex $dac(tails) $bit] tail$bit
+    }
+    set x [expr {$x0 - 5.8}]
+    bus_tap ibias $dac(ibias_array) $x
+    riser $x $dac(ibias_array) $dac(ibias) ibias
+
+    set right [expr {$x0 + $array(columns) * $array(pitch_x)}]
+    foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 45.75}]] {
+        substrate_tap [expr {$x0 + 0.3}] [expr {$y - 0.15}] [expr {$right - 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Steering cells
+# -----------------------------------------------------------------------------
+
+proc mos_width {length fingers} {
+    return [expr {$fingers * ($length + 0.38) + 0.3}]
+}
+
+# Each bit has a column below the array: cascode, on switch, off switch and
+# input inverter, from the top. Returns the column's right edge.
+proc bit_column {bit left} {
+    global dac
+    set units [expr {1 << $bit}]
+    set width [expr {min($units, 8)}]
+    set fingers [expr {max(1, $units / 8)}]
+    set cascode_width [mos_width 1.5 $fingers]
+    set switch_width [mos_width 0.13 $fingers]
+    set x [expr {$left + 2.4 + $cascode_width / 2.0}]
+    set tail [lindex $dac(tails) $bit]
+
+    mos cascode$bit sg13_lv_nmos $width 1.5 $fingers $x $dac(cascode) \
+        [list tail$bit $tail] [list steer$bit $dac(steer)] [list ibias $dac(ibias)]
+    lassign [mos on$bit sg13_lv_nmos $width 0.13 $fingers $x $dac(on) \
+        [list steer$bit $dac(steer)] [list pbias $dac(pbias)] [list trim$bit $dac(trim)]] \
+        gate_x source_x drain_x
+    mos off$bit sg13_lv_nmos $width 0.13 $fingers $x $dac(off) \
+        [list steer$bit $dac(steer)] [list dump $dac(dump)] [list off$bit $dac(offbus)]
+
+    # input inverter
+    set inverter_n [expr {$left + 2.0}]
+    set inverter_p [expr {$left + 6.0}]
+    mos invn$bit sg13_lv_nmos 0.3 0.13 1 $inverter_n $dac(inverter) \
+        [list vss $dac(vss_low)] [list off$bit $dac(offbus)] [list trim$bit $dac(trim_low)]
+    mos invp$bit sg13_lv_pmos 0.6 0.13 1 $inverter_p $dac(inverter) \
+        [list vdd $dac(vdd_low)] [list off$bit $dac(offbus)] [list trim$bit $dac(trim_low)]
+    rect nwell [expr {$left + 4.3}] [expr {$dac(vdd_low) - 0.6}] [expr {$left + 7.7}] [expr {$dac(inverter) + 1.5}]
+    well_tap [expr {$left + 4.8}] [expr {$dac(vdd_low) - 0.15}] [expr {$left + 7.2}] [expr {$dac(vdd_low) + 0.15}]
+    stack [expr {$left + 6.3}] $dac(vdd_low) 1 4
+
+    # trim line from the on switch down past the inverter to the pin
+    set trim_x [expr {max($drain_x + 0.6, $left + 7.5)}]
+    bus_tap trim$bit $dac(trim) $trim_x
+    bus_tap trim$bit $dac(trim_low) $trim_x
+    vline metal3 $trim_x $dac(trim) $dac(pin)
+    pin trim$bit metal3 [expr {$trim_x - 0.1}] [expr {$dac(pin) - 0.1}] [expr {$trim_x + 0.1}] [expr {$dac(pin) + 0.2}]
+    return [expr {$left + max($cascode_width + 5.0, $trim_x - $left + 1.2)}]
+}
+
+# base current: 227 units through an always-on switch; the widths are
+# split into equal fingers of about 7.6 um
+proc base_column {left} {
+    global dac
+    set fingers 30
+    set width 7.565
+    set x [expr {$left + 2.4 + [mos_width 1.5 $fingers] / 2.0}]
+    mos basecascode sg13_lv_nmos $width 1.5 $fingers $x $dac(cascode) \
+        [list basetail $dac(basetail)] [list basesteer $dac(steer)] [list ibias $dac(ibias)]
+    lassign [mos baseon sg13_lv_nmos $width 0.13 $fingers $x $dac(on) \
+        [list basesteer $dac(steer)] [list pbias $dac(pbias)] [list vdd $dac(trim)]] \
+        gate_x source_x drain_x
+    mos baseoff sg13_lv_nmos $width 0.13 $fingers $x $dac(off) \
+        [list basesteer $dac(steer)] [list dump $dac(dump)] [list vss $dac(vss_low)]
+    set vdd_x [expr {$drain_x + 0.6}]
+    bus_tap vdd $dac(trim) $vdd_x
+    riser $vdd_x $dac(trim) $dac(vdd_low) vdd
+    return [expr {$left + [mos_width 1.5 $fingers] + 5.0}]
+}
+
+proc reference_column {left} {
+    global dac
+    set fingers 12
+    set width 7.915
+    set x [expr {$left + 2.4 + [mos_width 1.5 $fingers] / 2.0}]
+    mos refcascode sg13_lv_nmos $width 1.5 $fingers $x $dac(cascode) \
+        [list reftail $dac(reftail)] [list ibias $dac(ibias)] [list ibias $dac(ibias)]
+    return [expr {$left + [mos_width 1.5 $fingers] + 5.0}]
+}
+
+# base and reference bottom devices, beside the array with the same length
+proc bottom_devices {left y0} {
+    global dac
+    set y [expr {$y0 + 23.0}]
+    set x [expr {$left + 2.0 + [mos_width 18 2] / 2.0}]
+    mos basebottom sg13_lv_nmos 34.05 18 2 $x $y \
+        [list vss $dac(vss_top)] [list basetail $dac(basetail)] [list ibias $dac(ibias_array)]
+    set tap_x [expr {$x + [mos_width 18 2] / 2.0 + 1.5}]
+    set x [expr {$tap_x + 1.5 + [mos_width 18 2] / 2.0}]
+    mos refbottom sg13_lv_nmos 14.25 18 2 $x $y \
+        [list vss $dac(vss_top)] [list reftail $dac(reftail)] [list ibias $dac(ibias_array)]
+    set right [expr {$x + [mos_width 18 2] / 2.0 + 1.5}]
+    foreach tap [list [expr {$left + 0.8}] $tap_x $right] {
+        substrate_tap [expr {$tap - 0.15}] [expr {$y0 + 0.3}] [expr {$tap + 0.15}] [expr {$y0 + 45.5}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Bias block
+# -----------------------------------------------------------------------------
+
+# Line bias diodes and copies between the DAC and the lead stage. Its supply
+# and lead bias lines sit at the heights of the stage buses and run straight
+# into the lead stage.
+proc bias_block {} {
+    global dac stage
+    set p_row 24.0
+    set n_row 8.0
+    set vdd $stage(welltap)
+    set vss $stage(tap)
+    set leadn $stage(nbias)
+    set leadp $stage(pbias)
+
+    mos pleadcopy sg13_lv_pmos 6 4 1 -86.0 $p_row \
+        [list vdd $vdd] [list leadnbias $leadn] [list pbias $dac(pbias_block)]
+    mos pdiode sg13_lv_pmos 6 4 4 -72.0 $p_row \
+        [list vdd $vdd] [list pbias $dac(pbias_block)] [list pbias $dac(pbias_block)]
+    mos pcopy sg13_lv_pmos 6 4 4 -50.0 $p_row \
+        [list vdd $vdd] [list nbias $dac(nbias_block)] [list pbias $dac(pbias_block)]
+    mos dumpdiode sg13_lv_pmos 6 4 2 -34.0 $p_row \
+        [list vdd $vdd] [list dump $dac(dump_block)] [list dump $dac(dump_block)]
+    mos pleaddiode sg13_lv_pmos 6 4 1 -24.0 $p_row \
+        [list vdd $vdd] [list leadpbias $leadp] [list leadpbias $leadp]
+
+    mos nleaddiode sg13_lv_nmos 4 10 1 -74.0 $n_row \
+        [list vss $vss] [list leadnbias $leadn] [list leadnbias $leadn]
+    mos ndiode sg13_lv_nmos 4 10 4 -43.0 $n_row \
+        [list vss $vss] [list nbias $dac(nbias_block)] [list nbias $dac(nbias_block)]
+    mos nleadcopy sg13_lv_nmos 4 10 1 -12.0 $n_row \
+        [list vss $vss] [list leadpbias $leadp] [list nbias $dac(nbias_block)]
+
+    # wells and taps
+    rect nwell -92.0 18.0 -19.0 35.0
+    well_tap -91.5 [expr {$vdd - 0.15}] -19.5 [expr {$vdd + 0.15}]
+    substrate_tap -95.0 [expr {$vss - 0.15}] -1.0 [expr {$vss + 0.15}]
+    foreach x {-89.6 -57.0 -21.0} { stack $x $vdd 1 4 }
+    foreach x {-89.6 -57.0 -3.0} { stack $x $vss 1 4 }
+
+    # links to the DAC buses and up to the line feeds
+    riser -95.5 $dac(pbias_block) $dac(pbias) pbias
+    bus_tap pbias $dac(pbias_block) -95.5
+    riser -94.9 $dac(dump_block) $dac(dump) dump
+    bus_tap dump $dac(dump_block) -94.9
+    riser -94.3 $vdd $dac(vdd_low) vdd
+    bus_tap vdd $vdd -94.3
+    riser -93.7 $vss $dac(vss_low) vss
+    bus_tap vss $vss -93.7
+    bus_tap vss $dac(vss_top) -93.7
+    foreach {net bus} [list vss $vss leadnbias $leadn leadpbias $leadp vdd $vdd] {
+        bus_tap $net $bus 0.1
+    }
+    global line
+    foreach {x net bus feed} [list -93.1 nbias $dac(nbias_block) $line(feed_n) \
+                                 -92.5 pbias $dac(pbias_block) $line(feed_p) \
+                                 -91.9 leadnbias $leadn $line(lead_n) \
+                                 -91.3 leadpbias $leadp $line(lead_p)] {
+        bus_tap $net $bus $x
+        riser $x $bus $feed $net
+    }
+
+    # lead decoupling, over the devices; each top plate leaves on metal6 to
+    # an island above its bus
+    device leadpdecap cap_cmim 30 30 1 -72.0 19.5
+    stack -72.0 $vdd 4 5
+    plate_link -60.0 -55.2 $leadp leadpbias
+    device leadndecap cap_cmim 30 30 1 -30.0 15.0
+    stack -30.0 $vss 4 5
+    plate_link -18.0 -13.3 $leadn leadnbias
+}
+
+proc plate_link {x_from x y net} {
+    rect {metal5 metal6} [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    rect {via5} [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect {metal6} $x_from [expr {$y - 0.85}] $x [expr {$y + 0.85}]
+    bus_tap $net $y $x
+    stack $x $y 4 5
 }
 
 # -----------------------------------------------------------------------------
 # Top
 # -----------------------------------------------------------------------------
 
+set dac(ibias_array)  -1.0
+set dac(vss_top)      -1.7
+set dac(tails_array)  {-2.4 -3.1 -3.8 -4.5 -5.2 -5.9 -6.6 -7.3}
+set dac(ibias)        -8.0
+set dac(basetail)     -8.7
+set dac(reftail)      -9.4
+set dac(tails)        {-10.1 -10.8 -11.5 -12.2 -12.9 -13.6 -14.3 -15.0}
+set dac(cascode)      -20.6
+set dac(steer)        -26.3
+set dac(pbias)        -27.0
+set dac(trim)         -27.7
+set dac(on)           -32.9
+set dac(off)          -42.3
+set dac(dump)         -48.1
+set dac(offbus)       -48.8
+set dac(trim_low)     -49.5
+set dac(inverter)     -51.3
+set dac(vdd_low)      -53.3
+set dac(vss_low)      -54.0
+set dac(pin)          -54.9
+set dac(nbias_block)  13.0
+set dac(pbias_block)  13.7
+set dac(dump_block)   14.4
+
 units microns
 snap internal
 draw_stage
 load dtc_core
-draw_line -3.0
+
+# DAC
+draw_array -430.0 0.0
+set left -429.0
+for {set bit 0} {$bit < 8} {incr bit} { set left [bit_column $bit $left] }
+set left [base_column $left]
+reference_column $left
+substrate_tap -429.0 -25.8 [expr {$left - 1.0}] -25.5
+substrate_tap -429.0 -47.55 [expr {$left - 1.0}] -47.25
+bottom_devices -180.0 0.0
+bias_block
+
+# line and wiring
+draw_line -93.1
+draw_buses
 label_line
+pin ibias metal4 -300.0 [expr {$dac(ibias_array) - 0.2}] -299.0 [expr {$dac(ibias_array) + 0.2}]
+pin vdd   metal4 -0.5 [expr {$stage(welltap) - 0.25}] 0.0 [expr {$stage(welltap) + 0.25}]
+pin vss   metal4 -0.5 [expr {$stage(tap) - 0.25}] 0.0 [expr {$stage(tap) + 0.25}]
 
 writeall force
 gds write dtc_core.gds
