@@ -74,7 +74,8 @@ proc device {name type w l nf cx cy {extra {}}} {
         set params [list w $w l $l]
     } else {
         set params [dict merge [list w $w l $l nf $nf m 1] $extra]
-        if {$nf > 1} { dict set params conn_gates 1 }
+        if {$w < 1.0} { dict set params viasrc 0; dict set params viadrn 0 }
+        if {$nf > 1} { dict set params conn_gates 1; dict set params viagate 0 }
     }
     set key "$type $params"
     if {![info exists device_size($key)]} {
@@ -122,15 +123,15 @@ proc centre_x {name} {
     return [lindex $device_info($name) 0]
 }
 
-# metal2 stub from a gate bar out to x, ending in a via to metal3; it is
-# moved off the bar's centre to clear the ends of the drain strips
+# metal2 stub from a gate bar out to x, ending in a via to metal3; it lies
+# on the outer half of the bar, clear of the ends of the drain strips
 proc gate_stub {name side x} {
     if {$side eq "top"} {
-        set y [expr {[gate_top $name] + 0.08}]
+        set y [expr {[gate_top $name] + 0.1}]
     } else {
-        set y [expr {[gate_bottom $name] - 0.08}]
+        set y [expr {[gate_bottom $name] - 0.1}]
     }
-    hline metal2 $y [centre_x $name] $x 0.22
+    hline metal2 $y [centre_x $name] $x 0.2
     stack $x $y 2 3
     return $y
 }
@@ -418,6 +419,13 @@ proc bus_tap {net y x} {
     stack $x $y 3 4
 }
 
+proc bus_reach {net y x} {
+    global buses
+    set key [list $net $y]
+    lassign $buses($key) low high
+    set buses($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
 proc draw_buses {} {
     global buses
     foreach key [array names buses] {
@@ -447,8 +455,8 @@ proc mos {name type width length fingers x y source drain gate} {
         # narrow strips: patches reach out of the device, sideways
         set source_x [expr {$first - 0.5}]
         set drain_x [expr {$last + 0.5}]
-        rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
-        rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
+        rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] [expr {$first - 0.13}] [expr {$y + 0.12}]
+        rect {metal1 metal2} [expr {$last + 0.13}] [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
         foreach x_via [list $source_x $drain_x] {
             stack $x_via $y 1 2 0.3 0.24
             stack $x_via $y 2 3 0.3 0.24
@@ -485,8 +493,20 @@ proc mos {name type width length fingers x y source drain gate} {
     set gate_x [expr {$source_x - 0.6}]
 
     set side [expr {$gate_bus > $y ? "top" : "bottom"}]
-    set gate_y [gate_stub $name $side $gate_x]
-    if {$fingers > 1} { hline metal2 $gate_y $gate_x [strip $name [expr {$fingers - 1}]] 0.22 }
+    if {$fingers == 1} {
+        set gate_y [gate_stub $name $side $gate_x]
+        set other_y [expr {$side eq "top" ? [gate_bottom $name] - 0.1 : [gate_top $name] + 0.1}]
+        hline metal2 $other_y [expr {$x - 0.36}] [expr {$x + 0.36}] 0.2
+    } else {
+        # joined gate bar on metal1 only; the stub leaves it on metal1
+        if {$side eq "top"} {
+            set gate_y [expr {[gate_top $name] + 0.02}]
+        } else {
+            set gate_y [expr {[gate_bottom $name] - 0.02}]
+        }
+        hline metal1 $gate_y $gate_x [expr {($first + [strip $name 1]) / 2.0}] 0.2
+        stack $gate_x $gate_y 1 3
+    }
     riser $gate_x $gate_y $gate_bus $gate_net
     riser $source_x $source_y $source_bus $source_net
     riser $drain_x $drain_y $drain_bus $drain_net
@@ -559,8 +579,8 @@ proc draw_array {x0 y0} {
             set bit [unit_bit $column $row]
             if {$bit eq "dummy"} {
                 # dummy gate tied to its source on metal2, under the gate line
-                set stub_y [expr {[gate_top $name] + 0.08}]
-                hline metal2 $stub_y $source_x [expr {$x - 8.0}] 0.22
+                set stub_y [expr {[gate_top $name] + 0.1}]
+                hline metal2 $stub_y $source_x [expr {$x - 8.0}] 0.2
                 vline metal2 $source_x $y $stub_y 0.3
             } else {
                 gate_stack $x [gate_top $name] 3
@@ -571,8 +591,8 @@ proc draw_array {x0 y0} {
         }
 
         # vertical lines down to the buses
-        riser $source_x [expr {$y0 + 45.75}] $dac(vss_top) vss
-        foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 45.75}]] {
+        riser $source_x [expr {$y0 + 46.3}] $dac(vss_top) vss
+        foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 46.3}]] {
             stack $source_x $y 1 3
         }
         riser $x [expr {$top + 0.4}] $dac(ibias_array) ibias
@@ -592,7 +612,7 @@ proc draw_array {x0 y0} {
     riser $x $dac(ibias_array) $dac(ibias) ibias
 
     set right [expr {$x0 + $array(columns) * $array(pitch_x)}]
-    foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 45.75}]] {
+    foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 46.3}]] {
         substrate_tap [expr {$x0 + 0.3}] [expr {$y - 0.15}] [expr {$right - 0.3}] [expr {$y + 0.15}]
     }
 }
@@ -679,14 +699,15 @@ proc reference_column {left} {
 proc bottom_devices {left y0} {
     global dac
     set y [expr {$y0 + 23.0}]
-    set x [expr {$left + 2.0 + [mos_width 18 2] / 2.0}]
+    set width [mos_width 18 2]
+    set x [expr {$left + 3.5 + $width / 2.0}]
     mos basebottom sg13_lv_nmos 34.05 18 2 $x $y \
         [list vss $dac(vss_top)] [list basetail $dac(basetail)] [list ibias $dac(ibias_array)]
-    set tap_x [expr {$x + [mos_width 18 2] / 2.0 + 1.5}]
-    set x [expr {$tap_x + 1.5 + [mos_width 18 2] / 2.0}]
+    set tap_x [expr {$x + $width / 2.0 + 2.5}]
+    set x [expr {$tap_x + 3.0 + $width / 2.0}]
     mos refbottom sg13_lv_nmos 14.25 18 2 $x $y \
         [list vss $dac(vss_top)] [list reftail $dac(reftail)] [list ibias $dac(ibias_array)]
-    set right [expr {$x + [mos_width 18 2] / 2.0 + 1.5}]
+    set right [expr {$x + $width / 2.0 + 1.2}]
     foreach tap [list [expr {$left + 0.8}] $tap_x $right] {
         substrate_tap [expr {$tap - 0.15}] [expr {$y0 + 0.3}] [expr {$tap + 0.15}] [expr {$y0 + 45.5}]
     }
@@ -744,7 +765,7 @@ proc bias_block {} {
     bus_tap vss $vss -93.7
     bus_tap vss $dac(vss_top) -93.7
     foreach {net bus} [list vss $vss leadnbias $leadn leadpbias $leadp vdd $vdd] {
-        bus_tap $net $bus 0.1
+        bus_reach $net $bus 0.1
     }
     global line
     foreach {x net bus feed} [list -93.1 nbias $dac(nbias_block) $line(feed_n) \
@@ -769,7 +790,7 @@ proc plate_link {x_from x y net} {
     rect {metal5 metal6} [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
     rect {via5} [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     rect {metal6} $x_from [expr {$y - 0.85}] $x [expr {$y + 0.85}]
-    bus_tap $net $y $x
+    bus_reach $net $y $x
     stack $x $y 4 5
 }
 
@@ -814,7 +835,7 @@ set left [base_column $left]
 reference_column $left
 substrate_tap -429.0 -25.8 [expr {$left - 1.0}] -25.5
 substrate_tap -429.0 -47.55 [expr {$left - 1.0}] -47.25
-bottom_devices -180.0 0.0
+bottom_devices -182.0 0.0
 bias_block
 
 # line and wiring
