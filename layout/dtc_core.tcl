@@ -517,29 +517,94 @@ proc mos {name type width length fingers x y source drain gate} {
 # Unit array
 # -----------------------------------------------------------------------------
 
-# Bottom devices of bits 0 to 7 in an 8 by 32 core of 0.3 um by 18 um units,
-# in a ring of dummy units. Units come in pairs placed symmetrically about
-# the centre, and the pairs of the upper half go to bits 7, 6, ... by the
-# trailing zeros of their index, which interleaves every bit over the core.
-# Bit 0 has one unit, and its partner is a dummy.
-set array(columns)  10
-set array(rows)     34
-set array(pitch_x)  24.8
-set array(pitch_y)  1.3
-
-# A row of substrate taps runs below, across the middle and above the
-# array, so that every unit is within the latch-up distance of one.
-proc unit_y {y0 row} {
-    global array
-    set y [expr {$y0 + 0.65 + $row * $array(pitch_y)}]
-    if {$row >= $array(rows) / 2} { set y [expr {$y + $array(pitch_y)}] }
+# Units are 0.3 um by 18 um devices, one finger each, in columns. Every
+# column has a vss line, a gate line and a vertical track for each net that
+# its drains feed; a unit's drain reaches its track on metal2. Dummy units
+# have gate, source and drain on vss.
+proc unit_y {y0 rows row} {
+    set y [expr {$y0 + 0.65 + $row * 1.3}]
+    if {$row >= $rows / 2} { set y [expr {$y + 1.3}] }
     return $y
 }
 
+# Substrate taps run below, across the middle and above the array, so that
+# every unit is within the latch-up distance of one.
+proc unit_taps {y0 rows} {
+    return [list [expr {$y0 - 0.4}] [expr {[unit_y $y0 $rows [expr {$rows / 2 - 1}]] + 1.3}] \
+                 [expr {[unit_y $y0 $rows [expr {$rows - 1}]] + 1.45}]]
+}
+
+proc unit_pitch {tracks} {
+    return [expr {20.8 + 0.5 * ([llength $tracks] - 1)}]
+}
+
+# tracks: {net bus} pairs, the last for the dummies; assign gives a track
+# index or dummy for each column and row
+proc unit_array {prefix x0 y0 columns rows assign tracks} {
+    global dac
+    set pitch [unit_pitch $tracks]
+    set taps [unit_taps $y0 $rows]
+    set dummy_track [expr {[llength $tracks] - 1}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$x0 + 10.2 + $column * $pitch}]
+        set source_x [expr {$x - 9.69}]
+        set track0 [expr {$x + 10.3}]
+        set top [unit_y $y0 $rows [expr {$rows - 1}]]
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [unit_y $y0 $rows $row]
+            set name ${prefix}_${column}_$row
+            device $name sg13_lv_nmos 0.3 18 1 $x $y
+            set first [strip $name 0]
+            set last [strip $name 1]
+            rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
+            rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
+            stack $source_x $y 1 2 0.3 0.24
+            stack $source_x $y 2 3 0.3 0.24
+            stack [expr {$last + 0.5}] $y 1 2 0.3 0.24
+            set index [$assign $column $row]
+            if {$index eq "dummy"} {
+                # gate tied to the source on metal2, under the gate line
+                set stub_y [expr {[gate_top $name] + 0.1}]
+                hline metal2 $stub_y $source_x [expr {$x - 8.0}] 0.2
+                vline metal2 $source_x $y $stub_y 0.3
+                set index $dummy_track
+            } else {
+                gate_stack $x [gate_top $name] 3
+            }
+            set track [expr {$track0 + $index * 0.5}]
+            hline metal2 $y [expr {$last + 0.5}] $track 0.24
+            stack $track $y 2 3 0.3 0.24
+        }
+
+        # vertical lines down to the buses
+        riser $source_x [lindex $taps 2] $dac(vss_top) vss
+        foreach y $taps { stack $source_x $y 1 3 }
+        riser $x [expr {$top + 0.4}] $dac(ibias_array) ibias
+        set index 0
+        foreach track $tracks {
+            lassign $track net bus
+            riser [expr {$track0 + $index * 0.5}] $top $bus $net
+            incr index
+        }
+    }
+    set right [expr {$x0 + $columns * $pitch}]
+    foreach y $taps {
+        substrate_tap [expr {$x0 + 0.3}] [expr {$y - 0.15}] [expr {$right - 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+# Bottom devices of bits 0 to 7, in an 8 by 32 core with a ring of dummy
+# units. Units come in pairs placed symmetrically about the centre, and the
+# pairs of the lower half go to bits 7, 6, ... by the trailing zeros of
+# their index, which interleaves every bit over the core. Bit 0 has one
+# unit, and its partner is a dummy.
+set bit_array(columns) 10
+set bit_array(rows)    34
+
 proc unit_bit {column row} {
-    global array
-    set columns [expr {$array(columns) - 2}]
-    set rows [expr {$array(rows) - 2}]
+    global bit_array
+    set columns [expr {$bit_array(columns) - 2}]
+    set rows [expr {$bit_array(rows) - 2}]
     set c [expr {$column - 1}]
     set r [expr {$row - 1}]
     if {$c < 0 || $r < 0 || $c >= $columns || $r >= $rows} { return dummy }
@@ -557,50 +622,15 @@ proc unit_bit {column row} {
     return [expr {7 - $zeros}]
 }
 
-# array with its lower-left corner at (x0, y0); buses below it
-proc draw_array {x0 y0} {
-    global array dac
-    for {set column 0} {$column < $array(columns)} {incr column} {
-        set x [expr {$x0 + 10.2 + $column * $array(pitch_x)}]
-        set source_x [expr {$x - 9.69}]
-        set track0 [expr {$x + 10.3}]
-        set top [unit_y $y0 [expr {$array(rows) - 1}]]
-        for {set row 0} {$row < $array(rows)} {incr row} {
-            set y [unit_y $y0 $row]
-            set name unit_${column}_$row
-            device $name sg13_lv_nmos 0.3 18 1 $x $y
-            set first [strip $name 0]
-            set last [strip $name 1]
-            rect {metal1 metal2} [expr {$first - 0.8}] [expr {$y - 0.12}] $first [expr {$y + 0.12}]
-            rect {metal1 metal2} $last [expr {$y - 0.12}] [expr {$last + 0.8}] [expr {$y + 0.12}]
-            stack $source_x $y 1 2 0.3 0.24
-            stack $source_x $y 2 3 0.3 0.24
-            stack [expr {$last + 0.5}] $y 1 2 0.3 0.24
-            set bit [unit_bit $column $row]
-            if {$bit eq "dummy"} {
-                # dummy gate tied to its source on metal2, under the gate line
-                set stub_y [expr {[gate_top $name] + 0.1}]
-                hline metal2 $stub_y $source_x [expr {$x - 8.0}] 0.2
-                vline metal2 $source_x $y $stub_y 0.3
-            } else {
-                gate_stack $x [gate_top $name] 3
-            }
-            set track [expr {$track0 + ($bit eq "dummy" ? 8 : $bit) * 0.5}]
-            hline metal2 $y [expr {$last + 0.5}] $track 0.24
-            stack $track $y 2 3 0.3 0.24
-        }
-
-        # vertical lines down to the buses
-        riser $source_x [expr {$y0 + 46.3}] $dac(vss_top) vss
-        foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 46.3}]] {
-            stack $source_x $y 1 3
-        }
-        riser $x [expr {$top + 0.4}] $dac(ibias_array) ibias
-        for {set bit 0} {$bit < 8} {incr bit} {
-            riser [expr {$track0 + $bit * 0.5}] $top [lindex $dac(tails_array) $bit] tail$bit
-        }
-        riser [expr {$track0 + 4.0}] $top $dac(vss_top) vss
+proc bit_array {x0 y0} {
+    global bit_array dac
+    set tracks {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend tracks [list tail$bit [lindex $dac(tails_array) $bit]]
     }
+    lappend tracks [list vss $dac(vss_top)]
+    unit_array unit $x0 $y0 $bit_array(columns) $bit_array(rows) unit_bit $tracks
+
     # links from the array's buses to the buses of the steering cells
     for {set bit 0} {$bit < 8} {incr bit} {
         set x [expr {$x0 - 1.0 - 0.6 * $bit}]
@@ -610,11 +640,29 @@ proc draw_array {x0 y0} {
     set x [expr {$x0 - 5.8}]
     bus_tap ibias $dac(ibias_array) $x
     riser $x $dac(ibias_array) $dac(ibias) ibias
+}
 
-    set right [expr {$x0 + $array(columns) * $array(pitch_x)}]
-    foreach y [list [expr {$y0 - 0.4}] [expr {$y0 + 22.75}] [expr {$y0 + 46.3}]] {
-        substrate_tap [expr {$x0 + 0.3}] [expr {$y - 0.15}] [expr {$right - 0.3}] [expr {$y + 0.15}]
-    }
+# Base (227 units) and reference (95 units) bottom devices, of the same
+# unit as the bits. Wide fingers would not do: at 18 um length a 0.3 um
+# unit carries about 40 % less current for its width than a wide finger,
+# which compressed the trim range from 1.9 to 1.6 in delay. The reference
+# units are spread evenly among the base units.
+set bias_array(columns) 8
+set bias_array(rows)    41
+
+proc unit_bias {column row} {
+    global bias_array
+    set index [expr {$row * $bias_array(columns) + $column}]
+    if {$index >= 322} { return dummy }
+    set before [expr {($index * 95) / 322}]
+    set after [expr {(($index + 1) * 95) / 322}]
+    return [expr {$after > $before ? 1 : 0}]
+}
+
+proc bias_array {x0 y0} {
+    global bias_array dac
+    set tracks [list [list basetail $dac(basetail)] [list reftail $dac(reftail)] [list vss $dac(vss_top)]]
+    unit_array bias $x0 $y0 $bias_array(columns) $bias_array(rows) unit_bias $tracks
 }
 
 # -----------------------------------------------------------------------------
@@ -693,24 +741,6 @@ proc reference_column {left} {
     mos refcascode sg13_lv_nmos $width 1.5 $fingers $x $dac(cascode) \
         [list reftail $dac(reftail)] [list ibias $dac(ibias)] [list ibias $dac(ibias)]
     return [expr {$left + [mos_width 1.5 $fingers] + 5.0}]
-}
-
-# base and reference bottom devices, beside the array with the same length
-proc bottom_devices {left y0} {
-    global dac
-    set y [expr {$y0 + 23.0}]
-    set width [mos_width 18 2]
-    set x [expr {$left + 3.5 + $width / 2.0}]
-    mos basebottom sg13_lv_nmos 34.05 18 2 $x $y \
-        [list vss $dac(vss_top)] [list basetail $dac(basetail)] [list ibias $dac(ibias_array)]
-    set tap_x [expr {$x + $width / 2.0 + 2.5}]
-    set x [expr {$tap_x + 3.0 + $width / 2.0}]
-    mos refbottom sg13_lv_nmos 14.25 18 2 $x $y \
-        [list vss $dac(vss_top)] [list reftail $dac(reftail)] [list ibias $dac(ibias_array)]
-    set right [expr {$x + $width / 2.0 + 1.2}]
-    foreach tap [list [expr {$left + 0.8}] $tap_x $right] {
-        substrate_tap [expr {$tap - 0.15}] [expr {$y0 + 0.3}] [expr {$tap + 0.15}] [expr {$y0 + 45.5}]
-    }
 }
 
 # -----------------------------------------------------------------------------
@@ -828,14 +858,14 @@ draw_stage
 load dtc_core
 
 # DAC
-draw_array -430.0 0.0
+bit_array -430.0 0.0
+bias_array [expr {-437.0 - $bias_array(columns) * [unit_pitch {a b c}]}] 0.0
 set left -429.0
 for {set bit 0} {$bit < 8} {incr bit} { set left [bit_column $bit $left] }
 set left [base_column $left]
 reference_column $left
 substrate_tap -429.0 -25.8 [expr {$left - 1.0}] -25.5
 substrate_tap -429.0 -47.55 [expr {$left - 1.0}] -47.25
-bottom_devices -182.0 0.0
 bias_block
 
 # line and wiring
