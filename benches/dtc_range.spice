@@ -81,9 +81,9 @@ save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(ta
 let delays = vector(2)
 let which = 0
 while which < 2
-  let finish = 480n
+  let finish = 600n
   if which = 1
-    let finish = 320n
+    let finish = 400n
     alter vtrim0 dc = $&supply
     alter vtrim1 dc = $&supply
     alter vtrim2 dc = $&supply

@@ -10,8 +10,4 @@ xdac      ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 pbias nbias
 + leadpbias leadnbias vdd vss trim_dac
 xline     ref pbias nbias leadpbias leadnbias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + vdd vss delay_line
-
-* bias lines run the length of the nine stages
-xwirep    pbias vss cparasitic c=40f
-xwiren    nbias vss cparasitic c=40f
 .ends dtc_core
