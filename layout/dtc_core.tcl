@@ -68,12 +68,13 @@ proc well_tap {x1 y1 x2 y2} {
 
 # A generated device is centred on (cx, cy). Its fingers are vertical, with
 # source and drain strips on metal1 and metal2 and a gate bar above and below.
-proc device {name type w l nf cx cy {extra {}}} {
+# The generator's w is the width of one finger.
+proc device {name type w l nf cx cy} {
     global device_size device_info
     if {$type eq "cap_cmim"} {
         set params [list w $w l $l]
     } else {
-        set params [dict merge [list w $w l $l nf $nf m 1] $extra]
+        set params [list w $w l $l nf $nf m 1]
         if {$w < 1.0} { dict set params viasrc 0; dict set params viadrn 0 }
         if {$nf > 1} { dict set params conn_gates 1; dict set params viagate 0 }
     }
@@ -169,7 +170,6 @@ set stage(pbias)      32.22
 set stage(welltap)    34.15
 set stage(plate)      35.75
 set stage(ramp)       40.85
-set stage(capbus)     45.5
 
 proc vss_drop {x y} {
     global stage
@@ -185,7 +185,7 @@ proc vdd_rise {x y} {
     stack $x $stage(welltap) 1 4
 }
 
-# starved half centred on x; returns the x of its input line
+# starved half centred on x; returns the x of its input and output lines
 proc delay_half {prefix x} {
     global stage
     device ${prefix}ns sg13_lv_nmos 4 10  1 $x $stage(nsource)
@@ -535,14 +535,14 @@ proc unit_taps {y0 rows} {
 }
 
 proc unit_pitch {tracks} {
-    return [expr {20.8 + 0.5 * ([llength $tracks] - 1)}]
+    return [expr {20.8 + 0.5 * ($tracks - 1)}]
 }
 
 # tracks: {net bus} pairs, the last for the dummies; assign gives a track
 # index or dummy for each column and row
 proc unit_array {prefix x0 y0 columns rows assign tracks} {
     global dac
-    set pitch [unit_pitch $tracks]
+    set pitch [unit_pitch [llength $tracks]]
     set taps [unit_taps $y0 $rows]
     set dummy_track [expr {[llength $tracks] - 1}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -858,21 +858,24 @@ draw_stage
 load dtc_core
 
 # DAC
-bit_array -430.0 0.0
-bias_array [expr {-437.0 - $bias_array(columns) * [unit_pitch {a b c}]}] 0.0
-set left -429.0
+# The bit array ends 2 um short of the bias block, and the base and
+# reference array sits to its left, beyond the links to the steering cells.
+set array_x [expr {-98.0 - $bit_array(columns) * [unit_pitch 9]}]
+bit_array $array_x 0.0
+bias_array [expr {$array_x - 7.0 - $bias_array(columns) * [unit_pitch 3]}] 0.0
+set left [expr {$array_x + 1.0}]
 for {set bit 0} {$bit < 8} {incr bit} { set left [bit_column $bit $left] }
 set left [base_column $left]
 reference_column $left
-substrate_tap -429.0 -25.8 [expr {$left - 1.0}] -25.5
-substrate_tap -429.0 -47.55 [expr {$left - 1.0}] -47.25
+substrate_tap [expr {$array_x + 1.0}] -25.8 [expr {$left - 1.0}] -25.5
+substrate_tap [expr {$array_x + 1.0}] -47.55 [expr {$left - 1.0}] -47.25
 bias_block
 
 # line and wiring
 draw_line -93.1
 draw_buses
 label_line
-pin ibias metal4 -300.0 [expr {$dac(ibias_array) - 0.2}] -299.0 [expr {$dac(ibias_array) + 0.2}]
+pin ibias metal4 [expr {$array_x + 0.5}] [expr {$dac(ibias_array) - 0.2}] [expr {$array_x + 1.5}] [expr {$dac(ibias_array) + 0.2}]
 pin vdd   metal4 -0.5 [expr {$stage(welltap) - 0.25}] 0.0 [expr {$stage(welltap) + 0.25}]
 pin vss   metal4 -0.5 [expr {$stage(tap) - 0.25}] 0.0 [expr {$stage(tap) + 0.25}]
 
