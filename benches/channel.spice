@@ -28,15 +28,12 @@
 * The kit flip-flops keep about 1 fC on their latch nodes, far below the
 * default charge tolerance of 10 fC, and without a tighter chgtol a time step
 * can flip them. 1 fC holds them and costs 30 % less time than 0.1 fC.
-* reltol is set back to 1e-3 to keep the run within its allowance. Steps are
-* held to 1 ns, because a longer step at ff_hot failed in a way that no
-* smaller retry recovered from. accuracy = 2 halves the step limit and both
-* tolerances, to show how far the figures move.
-* The options are literal because a .option with an expression loses to the
-* project's reltol of 1e-4, which triples the time points.
+* Steps are held to 1 ns, because a longer step at ff_hot failed in a way
+* that no smaller retry recovered from. accuracy = 2 halves the step limit and
+* both tolerances, to show how far the figures move.
 .param accuracy   = 1
 .csparam accuracy = {accuracy}
-.option reltol=1e-3 chgtol=1e-15
+.option chgtol=1e-15
 
 * supplies
 vdd  vdd  0 {vdd}
@@ -90,10 +87,19 @@ cm motional2 outn 15.9p
 set num_threads=1
 * d_cosim would hold trtol at 1
 set xtrtol=7
+
+* The operating point converges only at the project's reltol of 1e-4, so the
+* run starts there and loosens reltol to 1e-3 after 1 ns, which triples the
+* step and keeps the run within its allowance.
+stop when time > 1n
+run
+delete all
 if accuracy > 1
   option reltol=5e-4 chgtol=5e-16
+else
+  option reltol=1e-3
 end
-run
+resume
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,7 @@ LAYOUT_BUILD  := build/layout
 
 all: layout
 
-layout: $(LAYOUT_BUILD)/dtc_core.gds
+layout: $(LAYOUT_BUILD)/dtc_core.gds build/extracted/dtc_core_merged.spice
 
 # Magic writes the top cell and every generated device into the current
 # folder, so it runs inside the build folder.
@@ -21,6 +21,13 @@ $(LAYOUT_BUILD)/dtc_core.gds: layout/dtc_core.tcl
 	  $(CURDIR)/layout/dtc_core.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# Magic's extraction holds every drawn unit (about 1,090 devices). The benches
+# of the channel configuration simulate this copy, in which the units of each
+# bit, of the base and of the reference are one device each.
+build/extracted/dtc_core_merged.spice: $(LAYOUT_BUILD)/dtc_core.gds layout/merge_parallel.py
+	$(SIGNOFF) extract signoff/dtc_core.toml dtc_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/dtc_core.spice $@
 
 # -----------------------------------------------------------------------------
 # Plot
