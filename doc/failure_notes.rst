@@ -119,3 +119,47 @@ Giving the lead and the dummy their own bias lines cut the worst tap from
 the dummy, with 1.4 pF of MIM decoupling each, a whole dummy stage, and a
 tap buffer output of 4 by 2 um. The line bench at the lock codes gives
 0.083, 0.124 and 0.129 ns at tt, ss_cold and ff_hot.
+
+11 Channel with three times the time points
+-------------------------------------------
+
+A slice of 12 periods of the channel took 618 s in place of 193 s after the
+deck's options were written as expressions of the accuracy parameter
+(`.option reltol={1e-3/accuracy}`). ngspice applied the project's literal
+reltol of 1e-4 over the expression, and the run made 22,569 time points in
+place of 7,642. Slices with the old tap_mux or the old dtc_core in the same
+deck took 506 s and 531 s, which cleared the new blocks. The deck now writes
+its options as literals and sets the tighter ones of accuracy = 2 in its
+control block.
+
+12 Channel operating point at reltol 1e-3
+-----------------------------------------
+
+With the new dtc_core and tap_mux, the channel at tt and level 4 stopped at
+its operating point (gmin and source stepping failed) once reltol was 1e-3.
+At 1e-4 dynamic gmin stepping converged. The deck now starts the transient
+at the project's reltol of 1e-4 and loosens it to 1e-3 after 1 ns (a slice
+of 1 us at tt: 88 s and 2,919 points, against 180 s and 7,500 points at
+1e-4 throughout).
+
+13 Channel on the extracted core
+--------------------------------
+
+With the drawn dtc_core in the channel configuration (Magic's extraction,
+parallel units merged), three of the four channel runs stopped with
+'Timestep too small': ss_cold at 340 ns, ff_hot at 723 ns and tt at level 0
+at 4.84 us, at reltol 1e-3. The ss_cold deck failed at the same instant
+with itl4 = 100 and with gmin = 1e-11, and when it kept reltol at 1e-4 to
+600 ns it stopped at 1.17 us with trouble at node ref. Not fixed yet: the
+channel configuration simulates the schematic core, and the drawn core is
+signed off in its own configuration (listed in signoff/pending).
+
+14 Range lost to narrow units
+-----------------------------
+
+The first layout drew the base (227 units) and the reference (95 units) as
+a few wide fingers, as the plan allowed. At an L of 18 um a 0.3 um unit
+carries about 40 % less current for its width than a wide finger, so the
+delay ratio between codes 16 and 239 fell from 1.91 to 1.57 at tt (range
+bench on the extraction). Base and reference are now drawn from the same
+0.3 by 18 um unit as the bits, and the ratio is 1.92.
