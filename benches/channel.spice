@@ -36,8 +36,11 @@
 .option chgtol=1e-15
 
 * supplies
-vdd  vdd  0 {vdd}
-vddh vddh 0 {vddh}
+* Both supplies ramp up from zero over 20 ns while rst_n is low, and the run
+* starts from zero (uic), because the channel's operating point converges at
+* some corners and not at others.
+vdd  vdd  0 pwl(0 0 20n {vdd})
+vddh vddh 0 pwl(0 0 20n {vddh})
 
 * reference clock, 50 ohm and 2 ns edges
 vref  ref_source 0 pulse(0 {vdd} {period/4} 2n 2n {period/2-2n} {period})
@@ -81,17 +84,17 @@ cm motional2 outn 15.9p
 .save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 +     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
 +     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
-.tran 0.5n {stop_time} 0 {1n/accuracy}
+.tran 0.5n {stop_time} 0 {1n/accuracy} uic
 
 .control
 set num_threads=1
 * d_cosim would hold trtol at 1
 set xtrtol=7
 
-* The operating point converges only at the project's reltol of 1e-4, so the
-* run starts there and loosens reltol to 1e-3 after 1 ns, which triples the
-* step and keeps the run within its allowance.
-stop when time > 1n
+* The supply ramp runs at the project's reltol of 1e-4, and reltol is then
+* loosened to 1e-3, which triples the step and keeps the run within its
+* allowance.
+stop when time > 25n
 run
 delete all
 if accuracy > 1

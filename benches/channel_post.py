@@ -17,6 +17,8 @@ GATES = ("xdut.pa", "xdut.na", "xdut.pb", "xdut.nb")
 LEGS = (("xdut.pa", "xdut.na"), ("xdut.pb", "xdut.nb"))
 FIRED_WINDOW = 15
 PERIOD_GUARD = 20e-9
+SETTLED = 0.01
+GATE_SETTLE = 20e-9
 
 
 # supplies and references
@@ -29,6 +31,23 @@ def logic_levels(waves):
 def bridge_levels(waves):
     vddh = float(np.median(wave(waves, "vddh")))
     return 0.3 * vddh, 0.7 * vddh
+
+
+def supplies_up(waves):
+    """Instant from which both supplies stay within 1 % of their level, in seconds."""
+    time = waves["time"]
+    latest = 0.0
+    for name in ("vdd", "vddh"):
+        supply = wave(waves, name)
+        level = float(np.median(supply))
+        if level <= 0:
+            raise WaveformError(f"{name} is not positive")
+        outside = np.nonzero(np.abs(supply - level) > SETTLED * level)[0]
+        if outside.size and outside[-1] == time.size - 1:
+            raise WaveformError(f"{name} is not settled at the end of the run")
+        if outside.size:
+            latest = max(latest, float(time[outside[-1] + 1]))
+    return latest
 
 
 def reference_edges(waves):
@@ -156,9 +175,15 @@ def gate_edges(waves):
 
 
 def stray_edges(waves, period, cal_done):
-    """Gate edges before cal_done, and later gate edges outside every fired period."""
+    """Gate edges before cal_done, and later gate edges outside every fired period.
+
+    The gates follow the supplies while they ramp up, so early edges count
+    from 20 ns after both supplies have settled, which is still before the
+    first edge of ref can reach the bridge.
+    """
     gates = gate_edges(waves)
-    early = int(np.sum(gates < cal_done))
+    powered = supplies_up(waves) + GATE_SETTLE
+    early = int(np.sum((gates >= powered) & (gates < cal_done)))
     starts = fired_periods(waves, cal_done)
     stray = 0
     for instant in gates[gates >= cal_done]:

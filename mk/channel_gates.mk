@@ -8,9 +8,6 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 
 .PHONY: channel-gates
 
-# The operating point of the 180 kit cells does not converge, so this run
-# ramps both supplies from zero over 20 ns while rst_n is low.
-
 # The synthesised subcircuit is renamed so that a wrapper with the channel's
 # pin names can stand in for the d_cosim one.
 $(GATES_BUILD)/cal_ctrl_gates.spice: build/cal_ctrl/cal_ctrl_syn.spice
@@ -27,9 +24,6 @@ $(GATES_BUILD)/run.sp: $(GATES_BUILD)/cal_ctrl_gates.spice benches/channel.spice
 	sed 's#^\.include cal_ctrl\.spice#.include cal_ctrl_gates.spice#' cells/alpen_beam.spice \
 	  > $(GATES_BUILD)/alpen_beam.spice
 	sed -e 's#^\.include \.\./cells/alpen_beam\.spice#.include alpen_beam.spice#' \
-	    -e 's#^vdd  vdd  0 {vdd}#vdd  vdd  0 pwl(0 0 20n {vdd})#' \
-	    -e 's#^vddh vddh 0 {vddh}#vddh vddh 0 pwl(0 0 20n {vddh})#' \
-	    -e 's#^\.tran \(.*\)$$#.tran \1 uic#' \
 	    benches/channel.spice > $(GATES_BUILD)/channel.spice
 	sed 's#$$PDK_ROOT/$$PDK#$(PDK_ROOT)/ihp-sg13g2#g' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(GATES_BUILD)/.spiceinit
 	printf '%s\n' \

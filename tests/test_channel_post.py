@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -88,6 +89,25 @@ def test_short_run_has_no_fired_figures(tmp_path):
     assert found["phase_error_ns"] < 0.05
     late = figures(tmp_path, signals.build(periods=30, code_errors={7: 1.2e-9}))
     assert late["phase_error_ns"] == pytest.approx(1.2, abs=0.05)
+
+
+def test_gates_following_the_supply_ramp_are_not_early(tmp_path):
+    waves = signals.build()
+    ramp = np.clip(waves["time"] / 20e-9, 0.0, 1.0)
+    for name in ("vdd", "vddh", "xdut.pa", "xdut.pb", "xdut.na", "xdut.nb"):
+        waves[name] = waves[name] * ramp
+    found = figures(tmp_path, waves)
+    assert found["early_edges"] == 0
+    waves["xdut.na"] = waves["xdut.na"] - signals.render(waves["time"], [60e-9, 70e-9], False, signals.VDDH)
+    assert figures(tmp_path, waves)["early_edges"] == 2
+
+
+def test_supply_never_settled_fails(tmp_path):
+    waves = signals.build()
+    waves["vddh"] = waves["vddh"] * np.linspace(0.5, 1.0, waves["time"].size)
+    signals.write(str(tmp_path / "channel.dat"), waves)
+    with pytest.raises(WaveformError):
+        channel_post.main(str(tmp_path))
 
 
 def test_late_calibration(tmp_path):
