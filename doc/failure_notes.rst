@@ -132,15 +132,20 @@ deck took 506 s and 531 s, which cleared the new blocks. The deck now writes
 its options as literals and sets the tighter ones of accuracy = 2 in its
 control block.
 
-12 Channel operating point at reltol 1e-3
------------------------------------------
+12 Channel operating point
+--------------------------
 
-With the new dtc_core and tap_mux, the channel at tt and level 4 stopped at
-its operating point (gmin and source stepping failed) once reltol was 1e-3.
-At 1e-4 dynamic gmin stepping converged. The deck now starts the transient
-at the project's reltol of 1e-4 and loosens it to 1e-3 after 1 ns (a slice
-of 1 us at tt: 88 s and 2,919 points, against 180 s and 7,500 points at
-1e-4 throughout).
+With the new dtc_core and tap_mux, the channel at tt stopped at its
+operating point once reltol was 1e-3 (gmin and source stepping failed).
+Starting at the project's reltol of 1e-4 and loosening it after 1 ns cured
+that run, but once the cparasitic wire loads left dtc_core's schematic the
+operating point at tt failed at 1e-4 too, and more gmin and source steps
+(itl1 500, 20 steps each) did not help. The operating point of this channel
+converges at some corners and not at others. The deck now ramps both
+supplies from zero over 20 ns with rst_n low and starts from zero (uic), as
+the run with cal_ctrl as kit cells already did. The gates follow the supply
+ramp, so the channel's early edges count from 20 ns after both supplies
+have settled, before the first edge of ref can reach the bridge.
 
 13 Channel on the extracted core
 --------------------------------
