@@ -27,10 +27,12 @@
 
 * The kit flip-flops keep about 1 fC on their latch nodes, far below the
 * default charge tolerance of 10 fC, and without a tighter chgtol a time step
-* can flip them. 1 fC holds them and costs 30 % less time than 0.1 fC.
-* Steps are held to 1 ns, because a longer step at ff_hot failed in a way
-* that no smaller retry recovered from. accuracy = 2 halves the step limit and
-* both tolerances, to show how far the figures move.
+* can flip them. 1 fC holds them and costs 30 % less time than 0.1 fC. The
+* project's reltol of 1e-4 stays: at 1e-3 the channel stopped with 'timestep
+* too small' at ss_cold. Steps are held to 1 ns, because a longer step at
+* ff_hot failed in a way that no smaller retry recovered from. accuracy = 2
+* halves the step limit and both tolerances, to show how far the figures
+* move.
 .param accuracy   = 1
 .csparam accuracy = {accuracy}
 .option chgtol=1e-15
@@ -91,18 +93,10 @@ set num_threads=1
 * d_cosim would hold trtol at 1
 set xtrtol=7
 
-* The supply ramp runs at the project's reltol of 1e-4, and reltol is then
-* loosened to 1e-3, which triples the step and keeps the run within its
-* allowance.
-stop when time > 25n
-run
-delete all
 if accuracy > 1
-  option reltol=5e-4 chgtol=5e-16
-else
-  option reltol=1e-3
+  option reltol=5e-5 chgtol=5e-16
 end
-resume
+run
 rusage time
 set wr_singlescale
 set wr_vecnames
