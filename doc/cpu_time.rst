@@ -19,20 +19,28 @@ with the bench named.
    * - Bench
      - CPU time
      - Note
-   * - channel, 66.5 periods
-     - about 27 min
-     - step limit 2 ns; 67,362 time points at skip level 4 and 71,544 at
-       level 0. ss_cold took about 36 minutes, and ff_hot with the step limit
-       of 1 ns that the deck now has 23.5 minutes. The aim of 10 minutes is
-       missed (section 2).
+   * - channel, 69.5 periods at tt and 57.5 elsewhere
+     - about 52 min
+     - reltol 1e-4, chgtol 1e-15, step limit 1 ns, new dtc_core and
+       tap_mux: 12,450 CPU-seconds for the four runs of the channel rows
+       (signoff sim, channel, all corners, before the supply ramp). The aim
+       of 25 minutes is missed (section 2).
    * - trim, one sample
-     - about 1.5 min
-     - 71 s at tt with 5 launches (2.7 us of transient), 113 s at ss_cold
-       and 109 s at ff_hot with 6, and about 90 s a mismatch sample at tt
-       (6 or 7 launches). The search aims its code from the delay at code
-       128 and ends with the end check of cal_ctrl, against 5.5 us of
-       transient for the full SAR (148 s). The step limit of 0.25 ns sets
-       about 25 s a microsecond, so the aim of well under a minute is missed.
+     - about 2 min
+     - 1,293 CPU-seconds for nine runs at the three corners and at ibias 8
+       and 12 uA (signoff sim, trim, no mismatch), 5 to 8 launches each.
+       The search aims its code from the delay at code 128 and ends with
+       the end check of cal_ctrl, against 5.5 us of transient for the full
+       SAR. On the extracted core (parallel units merged) three runs at tt
+       took 451 CPU-seconds. The step limit of 0.25 ns sets about 25 s a
+       microsecond, so the aim of 1.5 minutes is missed.
+   * - dtc_range on the extracted core
+     - 35 s
+     - against 7 s on the schematic; Magic's extraction holds 1,088
+       devices, the merged copy of the channel configuration 222
+   * - fault bit0_partner of the drawn core
+     - 105 s
+     - signoff run, dtc_core, faults only
    * - driver
      - about 45 s
      -
@@ -128,3 +136,35 @@ The four early edges of the kit-cell run are the four gates following the
 supply ramp at its start (pa and pb at 10 ns, na and nb at 16.5 ns), which
 leaves both legs in their low rest state. No gate moves after that until the
 first fired period.
+
+4 Attempts at the channel's cost with the new blocks
+----------------------------------------------------
+
+The table below gives the slices of 12 periods at tt (3 us, calibration
+running, fire_en low) and the full runs that set the channel deck's options
+with the new dtc_core and tap_mux. A slice with the old blocks took 193 s at
+reltol 1e-3 and chgtol 1e-15, and 275 s at chgtol 1e-16, both without a
+flip-flop upset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Attempt
+     - CPU time
+     - Result
+   * - reltol 1e-4 (an expression option lost to it, failure note 11)
+     - 618 s a slice
+     - 22,569 time points; the four full runs met every row in 12,450 s
+   * - reltol 1e-3 after an operating point at 1e-4
+     - 88 s for 1 us
+     - against 180 s at 1e-4; full runs stopped with 'timestep too small'
+       on the extracted core at three corners, and at ss_cold on the
+       schematic at 3.59 us after a supply ramp
+   * - reltol 1e-3 with itl4 100, or gmin 1e-11, or 1e-4 kept to 600 ns
+     - 
+     - ss_cold on the extracted core still stopped (340 ns, 340 ns and
+       1.17 us)
+
+The deck therefore keeps the project's reltol of 1e-4, and the aim of
+25 minutes a run is missed by about a factor of two.

@@ -302,6 +302,34 @@ corner, unless a row says otherwise.
    * - driver, ff_hot at 0 C and ss_cold at 70 C
      - dead_time_ns, dead_time_max_ns
      - 1.53 ns and 3.99 ns
+   * - channel, tt, ss_cold and ff_hot, levels 4 and 0 at tt, new
+       dtc_core, tap_mux, detector and cal_ctrl (before the supply ramp)
+     - phase_error_ns, cal_periods, fired_error, idd_ua
+     - 0.67, 0.84 and 0.35 ns (0.71 ns at level 0); 25.75 periods; 0.033
+       and 0; 146.9 uA; overlap, skip and early edges 0 everywhere
+   * - trim, tt, ss_cold and ff_hot, no mismatch, new cells
+     - trim_code, step_mean_ns, tap_pattern_ns
+     - 108, 62 and 175; 31.29 to 31.34 ns; 0.107, 0.151 and 0.158 ns
+   * - trim at ibias 8 and 12 uA, three corners
+     - false_lock, trim_code
+     - 0 everywhere; ff_hot at 8 uA ends with no lock (code 255, the line
+       lags 365 ns at code 128), ss_cold at 12 uA locks at code 13
+   * - trim, tt, extracted core (units merged), no mismatch
+     - trim_code, step_mean_ns, tap_error_ns, tap_pattern_ns
+     - 118, 31.27 ns, 0.19 ns, 0.108 ns
+   * - line bench at the lock codes, new cells
+     - tap pattern, stage and tap buffer mismatch (8 samples at tt)
+     - 0.083, 0.124 and 0.129 ns; 0.37 %; 0.066 ns
+   * - line bench, bias settling (three attempts: dump diode, half-area
+       sources, half-area nMOS sources)
+     - residual 375 ns after a 64 LSB step and 125 ns after a 16 LSB step
+     - 0.40 and 0.44 LSB at tt, 0.23 and 0.35 at ss_cold, 0.85 and 1.10
+       at ff_hot with the dump diode; 0.13 and 0.03 LSB with half-area
+       sources, which brought the tap pattern back to 0.23 ns
+   * - dtc_core drawn, signoff run of signoff/dtc_core.toml
+     - DRC, LVS, range rows, planted fault
+     - 0 errors, match, tap 8 at code 16 from 299.9 to 435.3 ns and at
+       code 239 from 171.8 to 216.7 ns, fault bit0_partner caught by LVS
    * - channel, tt, level 4, with the latched tap_mux
      - phase_error_ns on all four bridge edges at codes 0, 4 and 7; idd_ua
      - 1.01 ns (outp rising at code 7; 0.95 ns outn falling there, at most
@@ -315,13 +343,14 @@ corner, unless a row says otherwise.
      - set and reset pulse widths; mux_idd_ua
      - 0.46, 0.61 and 0.39 ns; 0.46, 0.40 and 0.57 uA
 
-Case R2.2 stays open. The falling edges are inside every tap error above, but
-eight samples a corner cannot show the three-sigma tail that the case
-computes, and no separate budget of the falling edge has been run.
+Case R2.2 is overtaken by RV1. The falling tap edges now time nothing, and
+tap_error_ns counts rising edges only. The falling errors are still printed
+for information, and the 30-sample record of both edges on the present cells
+is listed in signoff/pending.
 
-The new tap_mux was also run through its sequences by hand, outside signoff
-(decks built like benches/tap_mux.spice, eight multiplexers on shared tap
-drivers). Code changes: 64 changes at each of tt, ss_cold and ff_hot, the
+The new tap_mux was also run through its sequences outside signoff, on
+study decks that are not committed (built like benches/tap_mux.spice, eight
+multiplexers on shared tap drivers). Code changes: 64 changes at each of tt, ss_cold and ff_hot, the
 phase pins ramping in 5 ns through 1 kohm with the ramp's middle from 3 ns
 before to 3 ns after a rising edge of one of the four taps involved, and at
 tt 96 more changes between codes 0 and 4 in 62.5 ps and then 5 ps steps
@@ -333,8 +362,8 @@ other fell inside 5 ps. At ff_hot one change (code 0 to 7, 0.5 ns before
 tap 7 rises) overlapped a set and a reset pulse by 111 ps; the set pulse
 ended last and the carrier rose cleanly. A change that ends both pulses
 within a few ps of each other can leave the latch metastable, and no
-scheme that takes the code asynchronously can exclude that. It does no
-harm here: while en is low every register of skip_gen has D equal to Q
+scheme that takes the code asynchronously can exclude that. It is expected to
+do no harm here, which was read from the netlist and not simulated: while en is low every register of skip_gen has D equal to Q
 (the LFSR held at its seed, gate_a and gate_b low, the synchronisers
 settled), so a short clock cannot change its state. Power-up (vdd ramped
 over 1 us with the taps running, codes 0, 3, 5 and 6 at tt): the carrier
@@ -342,7 +371,7 @@ stays low until the first set pulse, at vdd 0.64 to 0.86 V, and the
 shortest pulse after that is 123 ns. The latch itself needs a set pulse
 of about 0.12 ns at ss_cold; the pulse generators give 0.61 ns there.
 
-By hand too: the tap_mux bench at sf and fs (tt's voltage and temperature)
+Also outside signoff: the tap_mux bench at sf and fs (tt's voltage and temperature)
 gives a set against reset skew of 3.4 and 2.0 ps and a code skew of 2.3 and
 1.9 ps; with mismatch, four samples at tt give at most 20 ps for either
 (each code's multiplexer being a separate sample of mismatch there, the

@@ -30,7 +30,7 @@ Butterworth-Van Dyke model of the transducer.
 | trim_dac       | cells/trim_dac.spice      | base current plus code times one LSB, cascoded        |
 | delay_line     | cells/delay_line.spice    | lead stage and eight starved stages, taps 0 to 8      |
 | dtc_core       | cells/dtc_core.spice      | delay line with its trim DAC                          |
-| phase_detector | cells/phase_detector.spice| StrongARM latch, tap 8 against tap 0, then SR latch   |
+| phase_detector | cells/phase_detector.spice| StrongARM samplers of taps 8 and 3 at tap 0, SR latches |
 | tap_mux        | cells/tap_mux.spice       | carrier latch set by tap k rising, reset by k + 4     |
 | cal_ctrl       | rtl/cal_ctrl.sv           | trim search, end check and fire gate                  |
 | skip_gen       | cells/skip_gen.spice      | LFSR, skip decode and gate registers in kit cells     |
@@ -43,44 +43,57 @@ Icarus, through ngspice's d_cosim, behind kit buffer cells at every pin.
 
 ## 2 Results
 
-The table below gives the figures of the channel on the schematic with wire
-loads. Each figure names the run that made it. None comes from an extraction
-or from the model, which are not built yet.
+The table below gives the figures of the present circuit, each with the run
+that made it and whether it comes from the schematic or the extracted core.
+The channel configuration still simulates the schematic of dtc_core, and the
+drawn core is signed off in its own configuration (signoff/dtc_core.toml).
+The figures of the sign-off run of CI are in its report, build/signoff.
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
-| channel_tt, phase error after calibration | at most 2.5 ns | 1.04 ns | tt, level 4 | signoff run, channel |
-| channel, phase error after calibration | at most 2.5 ns | 0.50 to 1.04 ns | tt, ss_cold, ff_hot | signoff run, channel |
-| cal_time | at most 32 periods | 23.75 periods | tt, ss_cold, ff_hot | signoff run, channel |
-| fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff run, channel |
-| idd_core | at most 300 uA | 115.8 uA | tt, level 0 | signoff run, channel |
-| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff run, channel |
-| step_mean | 30.94 to 31.56 ns | 31.28 to 31.31 ns | tt, ss_cold, ff_hot | signoff run, trim |
-| tap_error, 8 samples a corner | at most 2.5 ns | 1.46 ns | tt, ss_cold, ff_hot | signoff run, trim |
-| dead_time | at least 1.0 ns | 1.78 to 3.34 ns | tt, ss_cold, ff_hot | signoff run, driver |
-| dead_time_fast (own) | at least 1.3 ns | 1.53 ns | ff at 0 C | signoff run, driver |
-| output_swing | at least 1.9 | 2.005 to 2.012 | tt, ss_cold, ff_hot | signoff run, driver |
-| bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss at 70 C | signoff run, bridge |
-| powerup_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff run, driver_powerup |
-| reset_edges (own) | 0 | 0 | tt, ss_cold, ff_hot | signoff run, fire_path |
-| lfsr_exit (own) | at most 2 periods | 1 period | ff_hot | signoff sim, skip_gen_seed |
-| logic_reset | 0 | 0 | | signoff run, logic |
+| channel_tt, phase error after calibration | at most 2.5 ns | 0.67 ns | tt, level 4 | signoff sim, channel, schematic (1) |
+| channel, phase error after calibration | at most 2.5 ns | 0.35 to 0.84 ns | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
+| cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
+| fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel, schematic (1) |
+| idd_core | at most 300 uA | 146.9 uA | tt, level 0 | signoff sim, channel, schematic (1) |
+| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
+| step_mean | 30.94 to 31.56 ns | 31.29 to 31.34 ns | tt, ss_cold, ff_hot | signoff sim, trim, schematic, no mismatch |
+| step_mean | 30.94 to 31.56 ns | 31.27 ns | tt | signoff sim, trim, extracted core, no mismatch |
+| tap_error | at most 2.5 ns | 0.19 ns | tt | signoff sim, trim, extracted core, no mismatch |
+| tap_pattern (own) | at most 0.15 ns | 0.107, 0.151, 0.158 ns | tt, ss_cold, ff_hot | signoff sim, trim, schematic |
+| false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
+| carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
+| carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
+| range_slow, range_fast (dtc_core) | tap 8 at code 16 at least, at code 239 at most 250 ns | 299.9 to 435.3 ns, 171.8 to 216.7 ns | tt, ss_cold, ff_hot | signoff run, dtc_core, extracted |
+| dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
+| output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
+| bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
 
-All figures are from the schematic, in the sign-off run of CI that preceded
-this README's last change, except lfsr_exit, which was rerun alone at ff_hot
-after its deck was given the channel's charge tolerance. The rows not yet
-built are listed in signoff/pending.
+(1) The channel's four runs of this table were made before its deck ramped
+the supplies from zero (failure notes, section 12), with the same circuit
+otherwise and the bias wire loads still in dtc_core's schematic.
+
+The drawn dtc_core measures 919 by 111 um (dtc_core.area_um2 = 101,690,
+signoff run of signoff/dtc_core.toml), with zero DRC errors and an LVS
+match. Its plot is doc/dtc_core_layout.png, made by `make layout-plot`.
+What is not met or not built yet is listed, with its reason, in
+signoff/pending, and the crossings are recorded in doc/crossings.rst.
 
 The waveforms of the channel run at typical are in doc/channel_tt.png.
 
 ## 3 Use
 
 `make` builds the logic (synthesis to kit cells with Yosys and read_slang, and
-the Icarus images). `make check` runs the tests of the project's measurement
-scripts and the logic benches, and is the command that CI calls.
+the Icarus images) and the drawn core (Magic, then its extraction with the
+parallel units merged). `make check` runs the tests of the project's
+measurement scripts and the logic benches, and is the command that CI calls.
 
-    make check          # tests
-    make channel-typ    # channel at typical, then doc/channel_tt.png
+    make check             # tests
+    make channel-typ       # channel at typical, then doc/channel_tt.png
+    make crossings         # shortest benches at the crossings
+    make trim-crossings    # trim bench at the trim-range crossings
+    make trim-sigma        # 30 mismatch samples of the trim bench at tt
+    make channel-accuracy  # channel at tt, step and tolerances halved
 
 The benches are judged by `signoff`, a sign-off command that this project
 needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
@@ -88,5 +101,7 @@ needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
 is not met yet is listed, with its reason, in signoff/pending.
 
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys
-with read_slang and Python 3 with NumPy and pytest (matplotlib for the plot).
+with read_slang, Magic, KLayout and Python 3 with NumPy and pytest
+(matplotlib for the channel plot, KLayout's Python module for the layout
+plot).
 $PDK_ROOT must hold ihp-sg13g2.
