@@ -6,6 +6,10 @@
 .include ../cells/alpen_beam.spice
 
 * schedule
+* rst_n is held for 16 periods after the supplies ramp up. The 10 uA bias
+* source charges about 40 pF of DAC gate from zero, which takes about 3 us,
+* and a search started earlier reads a line that is still slowing down and
+* restarts (48.8 periods to cal_done at ss_cold when released after 2).
 * Firing runs on for about four periods after en falls, so each code changes
 * only after en has been low for 6 periods. en rises before cal_done so that
 * the fire gate is exercised. The fired fraction is judged at the typical
@@ -13,14 +17,14 @@
 * and fires for a few periods elsewhere.
 .param skip_level = 4
 .param period     = 250n
-.param release    = {2*period}
-.param code0_on   = {24*period}
-.param code0_off  = {34*period}
-.param code4_set  = {40*period}
-.param code4_on   = {40.5*period}
-.param code4_off  = {44*period}
-.param code7_set  = {50*period}
-.param code7_on   = {50.5*period}
+.param release    = {16*period}
+.param code0_on   = {38*period}
+.param code0_off  = {48*period}
+.param code4_set  = {54*period}
+.param code4_on   = {54.5*period}
+.param code4_off  = {58*period}
+.param code7_set  = {64*period}
+.param code7_on   = {64.5*period}
 .param typical    = {abs(vdd-1.2) < 1m && abs(vddh-3.3) < 1m}
 .param stop_time  = {code7_on + (typical ? 19 : 7)*period}
 .param edge       = 5n

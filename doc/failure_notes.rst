@@ -168,3 +168,16 @@ carries about 40 % less current for its width than a wide finger, so the
 delay ratio between codes 16 and 239 fell from 1.91 to 1.57 at tt (range
 bench on the extraction). Base and reference are now drawn from the same
 0.3 by 18 um unit as the bits, and the ratio is 1.92.
+
+15 Calibration restarted after the supply ramp
+----------------------------------------------
+
+The sign-off run of CI with the supply ramp of note 12 gave cal_done 46.8
+periods after the release of rst_n at ss_cold, against the 32 of the
+specification, and no fired period at code 0. rst_n was released 2 periods
+after the supplies rose. The 10 uA bias source charges about 40 pF of DAC
+gate from zero, which takes about 3 us, so the first decisions read a line
+that was still slowing down, the end check failed and the search started
+again. The end check did its job. The deck now holds rst_n for 16 periods
+after power-up, and the datasheet must ask for rst_n to be held that long
+after the supplies and ibias are applied.

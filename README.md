@@ -70,8 +70,10 @@ The figures of the sign-off run of CI are in its report, build/signoff.
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
 
 (1) The channel's four runs of this table were made before its deck ramped
-the supplies from zero (failure notes, section 12), with the same circuit
-otherwise and the bias wire loads still in dtc_core's schematic.
+the supplies from zero (failure notes, sections 12 and 15), with the same
+circuit otherwise and the bias wire loads still in dtc_core's schematic.
+rst_n must be held for about 4 us after the supplies and ibias are applied,
+while the bias source charges the DAC's gates.
 
 The drawn dtc_core measures 919 by 111 um (dtc_core.area_um2 = 101,690,
 signoff run of signoff/dtc_core.toml), with zero DRC errors and an LVS
