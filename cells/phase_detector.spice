@@ -11,22 +11,22 @@
 
 * complement of the sampled tap
 xpinv     samplen sample vdd   vdd sg13_lv_pmos w=1u   l=0.13u  $ same edge rate as a tap buffer
-xninv     samplen sample vss   vss sg13_lv_nmos w=0.5u l=0.13u
+xninv     samplen sample vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ half the pMOS for equal edges
 
 * StrongARM latch, evaluates while clock is high
 xtail     tail   clock  vss   vss sg13_lv_nmos w=2u   l=0.13u  $ resolves within 1 ns at ss_cold
 xinp      sidep  sample tail  vss sg13_lv_nmos w=2u   l=0.13u  $ inputs are rail to rail, offset immaterial
-xinn      siden  samplen tail vss sg13_lv_nmos w=2u   l=0.13u
-xnlatchp  outn   outp   sidep vss sg13_lv_nmos w=1u   l=0.13u
-xnlatchn  outp   outn   siden vss sg13_lv_nmos w=1u   l=0.13u
-xplatchp  outn   outp   vdd   vdd sg13_lv_pmos w=1u   l=0.13u
-xplatchn  outp   outn   vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+xinn      siden  samplen tail vss sg13_lv_nmos w=2u   l=0.13u  $ mirror of xinp
+xnlatchp  outn   outp   sidep vss sg13_lv_nmos w=1u   l=0.13u  $ half the inputs, regeneration set by the tail
+xnlatchn  outp   outn   siden vss sg13_lv_nmos w=1u   l=0.13u  $ mirror of xnlatchp
+xplatchp  outn   outp   vdd   vdd sg13_lv_pmos w=1u   l=0.13u  $ restores the high side within 1 ns at ss_cold
+xplatchn  outp   outn   vdd   vdd sg13_lv_pmos w=1u   l=0.13u  $ mirror of xplatchp
 
 * precharge while clock is low
 xpreoutn  outn   clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ precharge has a half period
-xpreoutp  outp   clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
-xpresidep sidep  clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
-xpresiden siden  clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+xpreoutp  outp   clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ mirror of xpreoutn
+xpresidep sidep  clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ clears the side node's memory
+xpresiden siden  clock  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ mirror of xpresidep
 
 * SR latch of two NAND gates
 xnandd    out    outn   outb  vdd vss sg13g2_nand2_1
