@@ -45,3 +45,129 @@ crossing, as the table below shows (signoff sim, make crossings).
    * - driver_powerup, ss_cold and ff_hot
      - each supply first
      - 0 gate edges, 0 ns overlap at both
+
+2 Trim bench
+------------
+
+The trim bench ran once at the four crossings of the trim range and, with
+ibias 5 % either way, at ff_hot and ss_cold, with no mismatch and on the
+schematic (signoff sim, make trim-crossings). The rows false_lock_low_bias
+and false_lock_high_bias also bring ibias 8 and 12 uA to every crossing. The
+table below gives the trimmed code, the tap 8 delay at the last two codes
+read, and the figures of the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 26 14 14 14
+
+   * - Crossing and ibias
+     - Code
+     - Last two reads (code, tap 8)
+     - tap_error_ns
+     - tap_pattern_ns
+     - lock_ok
+   * - ff_wcs_hot, 10 uA
+     - 197
+     - 198 at 250.048 ns read fast, 197 at 250.680 ns
+     - 0.680
+     - 0.144
+     - 0
+   * - ss_bcs_cold, 10 uA
+     - 40
+     - 40 at 250.443 ns, 40 at 250.465 ns
+     - 0.465
+     - 0.148
+     - 1
+   * - sf_typ, 10 uA
+     - 108
+     - 108 at 250.529 ns, 108 at 250.546 ns
+     - 0.546
+     - 0.111
+     - 1
+   * - fs_typ, 10 uA
+     - 109
+     - 109 at 250.276 ns, 109 at 250.295 ns
+     - 0.295
+     - 0.101
+     - 1
+   * - ff_hot, 9.5 uA
+     - 196
+     - 197 at 249.829 ns read fast, 196 at 250.476 ns
+     - 0.476
+     - 0.161
+     - 1
+   * - ff_hot, 10.5 uA
+     - 155
+     - 156 at 250.056 ns read fast, 155 at 250.768 ns
+     - 0.768
+     - 0.166
+     - 0
+   * - ss_cold, 9.5 uA
+     - 78
+     - 78 at 250.435 ns, 78 at 250.452 ns
+     - 0.452
+     - 0.149
+     - 1
+   * - ss_cold, 10.5 uA
+     - 48
+     - 48 at 250.534 ns, 48 at 250.547 ns
+     - 0.547
+     - 0.150
+     - 1
+   * - ff_wcs_hot, 8 uA
+     - none
+     - 252 at 279.9 ns, 255 at 277.8 ns, both slow
+     - no lock
+     - no lock
+     - 0
+   * - ss_bcs_cold, 12 uA
+     - none
+     - 5 at 239.6 ns, 0 at 244.6 ns, both fast
+     - no lock
+     - no lock
+     - 0
+   * - ff_wcs_hot, 12 uA
+     - 126
+     - 127 at 249.780 ns read fast, 126 at 250.601 ns
+     - 0.601
+     - 0.143
+     - 1
+   * - sf_typ, 8 and 12 uA
+     - 194, 51
+     - 195 at 249.923 ns read fast, 194 at 250.550 ns
+     - 0.550, 0.707
+     - 0.112, 0.113
+     - 1, 1
+   * - fs_typ, 8 uA
+     - 194
+     - 195 at 250.093 ns read fast, 194 at 250.700 ns
+     - 0.700
+     - 0.111
+     - 0
+   * - fs_typ, 12 uA
+     - 52
+     - 52 at 250.512 ns, 52 at 250.533 ns
+     - 0.533
+     - 0.106
+     - 1
+   * - ss_bcs_cold, 8 uA
+     - 109
+     - 109 at 250.607 ns, 109 at 250.625 ns
+     - 0.625
+     - 0.150
+     - 1
+
+Every code within ibias 5 % lies between 40 and 197, inside the intended 16
+to 239, step_mean lies between 31.29 and 31.35 ns, and no case locks falsely.
+Where the line cannot reach one period (ff_wcs_hot at 8 uA, ss_bcs_cold at
+12 uA) the search ends with no lock and cal_done stays low.
+
+Two rows of the project's own are missed. trim_lock asks for the code whose
+tap 8 lies nearer to 250 ns, and at three cases the detector read a line
+lagging by 0.048, 0.056 and 0.093 ns as fast, so the search ended one code
+slow (tap error 0.68 to 0.77 ns, still within the specification's 2.5 ns).
+The detector's decision therefore lies more than 0.09 ns after the half-vdd
+crossing of tap 8, against the 0.05 ns of detector offset in the error
+budget. tap_pattern reaches 0.161 and 0.166 ns at ff_hot with 9.5 and
+10.5 uA, and 0.1504 ns at ss_cold with 10.5 uA, against 0.15 ns. Both rows are
+listed in signoff/pending with these figures.

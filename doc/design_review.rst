@@ -343,6 +343,43 @@ corner, unless a row says otherwise.
      - set and reset pulse widths; mux_idd_ua
      - 0.46, 0.61 and 0.39 ns; 0.46, 0.40 and 0.57 uA
 
+The three-sigma figures of the tap error come from make trim-sigma, 30
+mismatch samples and the nominal run of the trim bench at tt. The table
+below gives, for each edge, the mean and standard deviation over the samples
+of each sample's worst tap, and the worst tap's mean plus three standard
+deviations, against the specification's 2.5 ns and its 1 ns stretch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 14 16 16
+
+   * - Run
+     - Edge
+     - Worst tap, mean
+     - Worst tap, sigma
+     - Mean + 3 sigma
+     - Tap 8 alone, mean + 3 sigma
+   * - make trim-sigma, tt, schematic
+     - rising
+     - 0.54 ns
+     - 0.23 ns
+     - 1.22 ns
+     - 1.20 ns
+   * - make trim-sigma, tt, schematic
+     - falling
+     - 0.55 ns
+     - 0.28 ns
+     - 1.41 ns
+     - 1.82 ns
+
+The rising edges, which time the bridge, meet 2.5 ns at three sigma and miss
+the 1 ns stretch. Tap 8 lags by 0.52 ns on average because the search keeps
+the last code that reads slow, and the detector's decision lies late (see
+the crossings record, section 2). The 30 samples locked between codes 106
+and 110, with the worst tap of a sample between 0.22 and 1.03 ns. The run
+took 181 CPU-minutes on a loaded machine (5.8 a sample). It has not yet run
+on the extracted core.
+
 Case R2.2 is overtaken by RV1. The falling tap edges now time nothing, and
 tap_error_ns counts rising edges only. The falling errors are still printed
 for information, and the 30-sample record of both edges on the present cells
