@@ -168,3 +168,12 @@ flip-flop upset.
 
 The deck therefore keeps the project's reltol of 1e-4, and the aim of
 25 minutes a run is missed by about a factor of two.
+
+With rst_n held 16 periods after power-up the schedule grew to 83.5 periods
+at tt and 71.5 at ss_cold and ff_hot. On the extracted core, with the three
+corners running together and four other simulations on the 8 cores, no run
+had finished after 90 minutes (signoff sim, channel, about 82 CPU-minutes
+each), so the run may now take 180 minutes (minutes = 60 with patience 3).
+The CPU time of a run depends on the machine's load. The 30 trim samples of
+make trim-sigma took 5.8 CPU-minutes each on the same loaded machine,
+against about 2 minutes alone.

@@ -45,9 +45,11 @@ Icarus, through ngspice's d_cosim, behind kit buffer cells at every pin.
 
 The table below gives the figures of the present circuit, each with the run
 that made it and whether it comes from the schematic or the extracted core.
-The channel configuration still simulates the schematic of dtc_core, and the
-drawn core is signed off in its own configuration (signoff/dtc_core.toml).
-The figures of the sign-off run of CI are in its report, build/signoff.
+The channel configuration simulates the extracted dtc_core (its parallel
+units merged), and the drawn core is also signed off in its own
+configuration (signoff/dtc_core.toml). The figures of the sign-off run of
+CI are in its report, build/signoff, and the channel figures below come from
+the schematic until that run is recorded here.
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
