@@ -166,8 +166,10 @@ Two rows of the project's own are missed. trim_lock asks for the code whose
 tap 8 lies nearer to 250 ns, and at three cases the detector read a line
 lagging by 0.048, 0.056 and 0.093 ns as fast, so the search ended one code
 slow (tap error 0.68 to 0.77 ns, still within the specification's 2.5 ns).
-The detector's decision therefore lies more than 0.09 ns after the half-vdd
-crossing of tap 8, against the 0.05 ns of detector offset in the error
-budget. tap_pattern reaches 0.161 and 0.166 ns at ff_hot with 9.5 and
+The bench measures tap 8 against tap 0 of the same launch, while the
+detector compares it with tap 0 one period later, and the line's bias is
+still settling between the two. The error is therefore shared between the
+detector's own offset, budgeted at 0.05 ns, and the bias settling, whose
+aim of a tenth of an LSB is already missed. tap_pattern reaches 0.161 and 0.166 ns at ff_hot with 9.5 and
 10.5 uA, and 0.1504 ns at ss_cold with 10.5 uA, against 0.15 ns. Both rows are
 listed in signoff/pending with these figures.
