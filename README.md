@@ -59,10 +59,11 @@ the schematic until that run is recorded here.
 | fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel, schematic (1) |
 | idd_core | at most 300 uA | 146.9 uA | tt, level 0 | signoff sim, channel, schematic (1) |
 | no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
-| step_mean | 30.94 to 31.56 ns | 31.29 to 31.34 ns | tt, ss_cold, ff_hot | signoff sim, trim, schematic, no mismatch |
-| step_mean | 30.94 to 31.56 ns | 31.27 ns | tt | signoff sim, trim, extracted core, no mismatch |
-| tap_error | at most 2.5 ns | 0.19 ns | tt | signoff sim, trim, extracted core, no mismatch |
-| tap_pattern (own) | at most 0.15 ns | 0.107, 0.151, 0.158 ns | tt, ss_cold, ff_hot | signoff sim, trim, schematic |
+| step_mean | 30.94 to 31.56 ns | 31.26 to 31.39 ns | tt, ss_cold, ff_hot, nominal and 8 samples each | signoff run in CI at debcaa8, trim, extracted core |
+| tap_error | at most 2.5 ns | 0.14 to 0.27 ns nominal, 1.13 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core |
+| trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
+| tap_pattern (own) | at most 0.15 ns | 0.108, 0.145, 0.154 ns | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
+| tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.22 ns rising, 1.41 ns falling | tt, 30 samples | make trim-sigma, schematic |
 | false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
