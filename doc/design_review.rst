@@ -371,14 +371,30 @@ deviations, against the specification's 2.5 ns and its 1 ns stretch.
      - 0.28 ns
      - 1.41 ns
      - 1.82 ns
+   * - make trim-sigma, tt, extracted core
+     - rising
+     - 0.59 ns
+     - 0.21 ns
+     - 1.21 ns
+     - 1.19 ns
+   * - make trim-sigma, tt, extracted core
+     - falling
+     - 0.90 ns
+     - 0.43 ns
+     - 2.17 ns
+     - 2.48 ns
 
 The rising edges, which time the bridge, meet 2.5 ns at three sigma and miss
 the 1 ns stretch. Tap 8 lags by 0.52 ns on average because the search keeps
 the last code that reads slow, and the detector's decision lies late (see
-the crossings record, section 2). The 30 samples locked between codes 106
-and 110, with the worst tap of a sample between 0.22 and 1.03 ns. The run
-took 181 CPU-minutes on a loaded machine (5.8 a sample). It has not yet run
-on the extracted core.
+the crossings record, section 2). On the schematic the 30 samples locked between
+codes 106 and 110, with the worst tap of a sample between 0.22 and
+1.03 ns, and the run took 181 CPU-minutes on a loaded machine (5.8 a
+sample). On the extracted core they locked between codes 115 and 119, with
+the worst tap between 0.22 and 0.93 ns, about 5 CPU-minutes a sample. The
+falling edges of the extracted core lag further (tap 8 at 0.82 ns on
+average), which times nothing since the carrier is set and reset by rising
+edges.
 
 Case R2.2 is overtaken by RV1. The falling tap edges now time nothing, and
 tap_error_ns counts rising edges only. The falling errors are still printed

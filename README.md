@@ -64,6 +64,7 @@ the schematic until that run is recorded here.
 | trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
 | tap_pattern (own) | at most 0.15 ns | 0.108, 0.145, 0.154 ns | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.22 ns rising, 1.41 ns falling | tt, 30 samples | make trim-sigma, schematic |
+| tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.21 ns rising, 2.17 ns falling | tt, 30 samples | make trim-sigma, extracted core |
 | false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
