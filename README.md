@@ -55,9 +55,10 @@ the schematic until that run is recorded here.
 |---|---|---|---|---|
 | channel_tt, phase error after calibration | at most 2.5 ns | 0.67 ns | tt, level 4 | signoff sim, channel, schematic (1) |
 | channel, phase error after calibration | at most 2.5 ns | 0.35 to 0.84 ns | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
-| channel, phase error after calibration | at most 2.5 ns | 0.47 ns, 0.18 ns | ss_cold, ff_hot, level 4 | signoff run in CI at debcaa8, channel, extracted core |
-| cal_time | at most 32 periods | 25.75 periods | ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
-| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
+| channel, phase error after calibration | at most 2.5 ns | 0.38 ns, 0.47 ns, 0.18 ns | tt, ss_cold, ff_hot, level 4 | signoff run in CI at debcaa8, channel, extracted core |
+| cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
+| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
+| fired_fraction, idd | at most 0.0625 | 0.033, 148.2 uA at level 4 | tt, level 4 | signoff run in CI at debcaa8, channel, extracted core |
 | cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
 | fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel, schematic (1) |
 | idd_core | at most 300 uA | 146.9 uA | tt, level 0 | signoff sim, channel, schematic (1) |
