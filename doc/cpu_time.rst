@@ -177,3 +177,8 @@ each), so the run may now take 180 minutes (minutes = 60 with patience 3).
 The CPU time of a run depends on the machine's load. The 30 trim samples of
 make trim-sigma took 5.8 CPU-minutes each on the same loaded machine,
 against about 2 minutes alone.
+
+The clean-clone run of .ci/run at debcaa8 (CI=true, empty HOME, 8 cores,
+/usr/bin/time) took 2 h 51 min of wall time and 43,886 s of user time
+(731 core-minutes), with the channel runs on the extracted core taking about
+115 to 135 CPU-minutes each.
