@@ -50,6 +50,11 @@ with the bench named.
    * - skip_gen_seed
      - about 1.7 min
      -
+   * - phase_detector, 48 short runs
+     - about 1.8 min
+     - 107 s at tt and at ss_cold and 97 s at ff_hot, with a step limit
+       of 50 ps. A limit of 5 ps moved the flip point by 1 ps and took
+       seven times as long.
    * - tap_mux, nine multiplexers, 2 periods
      - about 41 s
      - step limit 1 ns (0.5 ns moved no figure by more than 0.1 ps);

@@ -45,3 +45,25 @@ crossing, as the table below shows (signoff sim, make crossings).
    * - driver_powerup, ss_cold and ff_hot
      - each supply first
      - 0 gate edges, 0 ns overlap at both
+
+2 Phase detector
+----------------
+
+The phase detector bench was run once at the two crossings where the trim
+search had ended one code slow, after the change of the failure notes,
+section 16. Its row of at most 50 ps either way holds at both, as the table
+below shows (signoff sim, phase_detector, crossings, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Crossing
+     - Conditions
+     - Figures
+   * - ff_wcs_hot
+     - ff, wcs, 1.32 V, 70 C
+     - offset 3.1 ps, resolution 0.15 ns
+   * - fs_typ
+     - fs, 1.2 V, 27 C
+     - offset 7.9 ps, resolution 0.23 ns

@@ -181,3 +181,123 @@ that was still slowing down, the end check failed and the search started
 again. The end check did its job. The deck now holds rst_n for 16 periods
 after power-up, and the datasheet must ask for rst_n to be held that long
 after the supplies and ibias are applied.
+
+16 Phase detector read a slow line as fast
+------------------------------------------
+
+The trim bench at the crossing ff_wcs_hot read code 198, whose tap 8 lagged
+tap 0 by 250.048 ns, as fast, and the search ended one code slow on code 197
+with tap 8 at 250.68 ns (lock_ok 0, signoff sim, trim, crossings, no
+mismatch). The phase detector bench was written to find the cause. It
+drives taps 0, 3 and 8 through the line's tap buffer from ramps of the
+line's slope, loads them with the multiplexer and the detector, and finds
+by bisection the lag of tap 8 at half vdd where dec flips, once with the SR
+latch starting slow and once starting fast. The table below gives the flip
+point farther from zero, the gap between the two starting states and the
+slowest resolution 10 ps beyond the flip points, each from one run of that
+bench (signoff sim, phase_detector, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Offset before
+     - Gap before
+     - Resolution before
+     - Offset after
+     - Gap after
+     - Resolution after
+   * - tt
+     - 75.4 ps
+     - 11.3 ps
+     - 0.32 ns
+     - 12.5 ps
+     - 0 ps
+     - 0.26 ns
+   * - ss_cold
+     - 207.1 ps
+     - 12.9 ps
+     - none in 7.6 ns
+     - 25.3 ps
+     - 0 ps
+     - 0.54 ns
+   * - ff_hot, ff_wcs_hot
+     - 11.4 ps
+     - 11.4 ps
+     - 0.22 ns
+     - 3.1 ps
+     - 0 ps
+     - 0.15 ns
+   * - fs_typ
+     - 72.0 ps
+     - 11.0 ps
+     - 0.33 ns
+     - 7.9 ps
+     - 0 ps
+     - 0.23 ns
+
+The bench holds only MOS devices, so ff_wcs_hot gives the figures of
+ff_hot. The sampler compared tap 8 with its complement from an inverter.
+That pair switches once, so the latch read tap 8 at the instant it
+evaluated, and a StrongARM latch clocked by a tap edge evaluates late in
+that edge, once its tail is well on and until it regenerates. The slower
+the devices against vdd, the later the flip point, hence 207 ps at ss_cold.
+When the complement fell during the evaluation, its side stopped
+discharging half way and the latch stalled, so over a band of about 11 ps
+the SR latch kept its last decision, and at ss_cold a lag 10 ps beyond the
+flip point left the latch undecided at the end of the run.
+
+The input pair now compares tap 8 with tap 0 itself, and the inverter is
+gone. Both gates then carry rising tap edges whose difference has the sign
+of the lag for as long as both edges move, so the instant of evaluation
+matters little, and the side of tap 0 conducts through the whole
+evaluation, so the latch cannot stall. With the new pair, the NAND latch on
+the latch nodes still moved the flip point by up to 13 ps towards its last
+decision, because its gates loaded the two sides according to its state.
+The latch nodes now drive a NOR latch of kit cells through an inverter
+each. Every StrongARM device is half its former width, so that tap 0 carries
+4 um of nMOS and 2 um of pMOS gate in place of 4 and 4 um, and tap 8 carries
+1 um of nMOS in place of 2.5 um of nMOS and 1 um of pMOS. The detector draws
+no static current beyond 30 nA.
+
+The trim bench's tap 8 delay is taken against tap 0 of the same launch,
+while the detector compares tap 8 with tap 0 one period later. After a code
+step the bias is still settling, and that later edge of tap 0 moved by
+-261 to +270 ps in a copy of the trim bench that also measures it
+(ff_wcs_hot, 10 and 12 uA, after the change). At 10 uA the read of code 198
+came one step after code 199, and the detector saw tap 8 only 7 ps late,
+not 43 ps. With a like move before the change, the first run's 48 ps left
+the old detector about 12 ps, near its flip point of 11 ps with the SR
+latch starting fast. At ff the detector alone therefore does not explain
+the crossing, but its own bench shows it well beyond the budget of 50 ps at
+tt, ss_cold and fs_typ.
+
+The same trim run after the change reads code 198 at 250.043 ns as slow,
+and ends there (lock_ok 1), as the table below shows (signoff sim, trim,
+crossings, ff_wcs_hot, no mismatch). The read that decided it had 4 ps of
+margin over the new flip point, so the bias settling after a code step
+remains the larger error of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - trim_code
+     - 197
+     - 198
+   * - lock_ok
+     - 0
+     - 1
+   * - tap_error_ns
+     - 0.68
+     - 0.116
+   * - tap_pattern_ns
+     - 0.144
+     - 0.124
+   * - step_mean_ns
+     - 31.335
+     - 31.258

@@ -30,7 +30,7 @@ Butterworth-Van Dyke model of the transducer.
 | trim_dac       | cells/trim_dac.spice      | base current plus code times one LSB, cascoded        |
 | delay_line     | cells/delay_line.spice    | lead stage and eight starved stages, taps 0 to 8      |
 | dtc_core       | cells/dtc_core.spice      | delay line with its trim DAC                          |
-| phase_detector | cells/phase_detector.spice| StrongARM samplers of taps 8 and 3 at tap 0, SR latches |
+| phase_detector | cells/phase_detector.spice| StrongARM samplers of taps 8 and 3 against tap 0, SR latches |
 | tap_mux        | cells/tap_mux.spice       | carrier latch set by tap k rising, reset by k + 4     |
 | cal_ctrl       | rtl/cal_ctrl.sv           | trim search, end check and fire gate                  |
 | skip_gen       | cells/skip_gen.spice      | LFSR, skip decode and gate registers in kit cells     |
@@ -62,6 +62,7 @@ The figures of the sign-off run of CI are in its report, build/signoff.
 | tap_error | at most 2.5 ns | 0.19 ns | tt | signoff sim, trim, extracted core, no mismatch |
 | tap_pattern (own) | at most 0.15 ns | 0.107, 0.151, 0.158 ns | tt, ss_cold, ff_hot | signoff sim, trim, schematic |
 | false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
+| detector_offset (own) | within 50 ps either way | 12.5, 25.3, 3.1 ps | tt, ss_cold, ff_hot | signoff sim, phase_detector, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | range_slow, range_fast (dtc_core) | tap 8 at code 16 at least, at code 239 at most 250 ns | 299.9 to 435.3 ns, 171.8 to 216.7 ns | tt, ss_cold, ff_hot | signoff run, dtc_core, extracted |
