@@ -173,3 +173,30 @@ detector's own offset, budgeted at 0.05 ns, and the bias settling, whose
 aim of a tenth of an LSB is already missed. tap_pattern reaches 0.161 and 0.166 ns at ff_hot with 9.5 and
 10.5 uA, and 0.1504 ns at ss_cold with 10.5 uA, against 0.15 ns. Both rows are
 listed in signoff/pending with these figures.
+
+These trim figures were made with the phase detector that compared tap 8
+with an inverted copy of tap 8, before the change of the failure notes,
+section 16; the trim crossings have not run again with the present
+detector.
+
+3 Phase detector
+----------------
+
+The phase detector bench was run once at the two crossings where the trim
+search had ended one code slow, after the change of the failure notes,
+section 16. Its row of at most 50 ps either way holds at both, as the table
+below shows (signoff sim, phase_detector, crossings, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Crossing
+     - Conditions
+     - Figures
+   * - ff_wcs_hot
+     - ff, wcs, 1.32 V, 70 C
+     - offset 3.1 ps, resolution 0.15 ns
+   * - fs_typ
+     - fs, 1.2 V, 27 C
+     - offset 7.9 ps, resolution 0.23 ns
