@@ -72,6 +72,12 @@ def crossings(time, margin):
     return bool(state[0]), events
 
 
+def conduction(columns, gate, kind, threshold=THRESHOLD):
+    """State at the start and (instant, conducts) at every change of one device."""
+    margin = overdrive_margin(columns[gate], columns["v(vddh)"], kind, threshold)
+    return crossings(columns["time"], margin)
+
+
 def intervals(start_state, events, end):
     """Conduction intervals from an initial state and its events."""
     spans = []

@@ -12,50 +12,22 @@ import pytest
 BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
 sys.path.insert(0, BENCHES)
 import fire_path_post  # noqa: E402
-import gate_timing  # noqa: E402
 import damage  # noqa: E402
+from bridge_signals import VDD, VDDH, gate_wave, logic_wave, sample, write_wrdata  # noqa: E402
 from damage import spoil  # noqa: E402
 
 POST = os.path.join(BENCHES, "fire_path_post.py")
 
-VDD    = 1.2
-VDDH   = 3.3
 PERIOD = 250e-9
 FIRST  = 20e-9
-RAMP   = 0.5e-9
 STEP   = 0.1e-9
 RESET  = FIRST + 2.25 * PERIOD
 STOP   = RESET + 3 * PERIOD
-
-# fraction of a gate ramp at which its device changes state
-TURN_ON  = gate_timing.THRESHOLD / VDDH
-TURN_OFF = 1 - TURN_ON
 
 
 # ----------------------------------------------------------------------------
 # Synthetic runs
 # ----------------------------------------------------------------------------
-
-def gate_wave(kind, conducting, changes):
-    """Breakpoints of a gate whose device changes state exactly at the given instants."""
-    on_level = VDDH if kind == "n" else 0.0
-    off_level = VDDH - on_level
-    points = [(0.0, on_level if conducting else off_level)]
-    for instant in sorted(changes):
-        conducting = not conducting
-        begin = instant - RAMP * (TURN_ON if conducting else TURN_OFF)
-        points += [(begin, points[-1][1]), (begin + RAMP, on_level if conducting else off_level)]
-    return points
-
-
-def logic_wave(high, crossings):
-    """Breakpoints of a logic pin that crosses half vdd at the given instants."""
-    points = [(0.0, VDD if high else 0.0)]
-    for instant in sorted(crossings):
-        high = not high
-        points += [(instant - RAMP / 2, points[-1][1]), (instant + RAMP / 2, VDD if high else 0.0)]
-    return points
-
 
 def firing(periods, reset=RESET, return_p=3e-9, return_n=5.5e-9):
     """Conduction changes of both legs firing whole periods, then a reset.
@@ -87,33 +59,39 @@ def build(changes, reset=RESET, release=FIRST / 2, stop=STOP):
         "nb": gate_wave("n", True, changes["nb"]),
         "rst_n": logic_wave(False, [release] + ([] if reset is None else [reset])),
     }
-    corners = [instant for points in waves.values() for instant, _ in points]
-    time = np.union1d(np.arange(0.0, stop, STEP), [t for t in corners if 0 <= t <= stop])
-    columns = {"time": time, "v(vdd)": np.full_like(time, VDD),
-               "v(vddh)": np.full_like(time, VDDH)}
-    for name, points in waves.items():
-        instants, levels = zip(*points)
-        columns[f"v({name})"] = np.interp(time, instants, levels)
-    return columns
+    return sample(waves, stop, STEP)
 
 
 def clean(**arguments):
     return build(firing(2, **arguments))
 
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
+def started(changes, stop=STOP, release=None, flip_flops=None):
+    """A run begun under reset with leg A driven, its flip-flops at 1 until 1 ns."""
+    waves = {
+        "pa": gate_wave("p", True, changes["pa"]),
+        "na": gate_wave("n", False, changes["na"]),
+        "pb": gate_wave("p", False, changes["pb"]),
+        "nb": gate_wave("n", True, changes["nb"]),
+        "rst_n": logic_wave(False, [] if release is None else [release]),
+    }
+    for name in fire_path_post.STARTED:
+        waves[name[2:-1]] = [(0.0, VDD), (1e-9, VDD), (1.5e-9, 0.0)]
+    for name, points in (flip_flops or {}).items():
+        waves[name] = points
+    return sample(waves, stop, STEP)
 
 
-def run_post(folder, columns=None):
+def start_changes(return_p=2e-9, return_n=4.5e-9):
+    return {"pa": [return_p], "na": [return_n], "pb": [], "nb": []}
+
+
+def run_post(folder, columns=None, arguments=()):
     if columns is not None:
         write_wrdata(os.path.join(folder, fire_path_post.WAVEFORMS), columns)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, POST], capture_output=True, text=True,
-                          env=environment)
+    return subprocess.run([sys.executable, POST, *arguments], capture_output=True,
+                          text=True, env=environment)
 
 
 def printed(result):
@@ -215,6 +193,84 @@ def test_window_ends_when_rst_n_rises_again():
     columns["v(rst_n)"] = np.interp(columns["time"], *zip(*logic_wave(
         False, [FIRST / 2, RESET, STOP - 100e-9])))
     assert fire_path_post.reset_figures(columns)["reset_edges"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Start under reset
+# ----------------------------------------------------------------------------
+
+def test_start_known_answer(tmp_path):
+    figures = printed(run_post(tmp_path, started(start_changes()), ["--start"]))
+    assert figures["start_edges"] == 0
+    assert figures["start_overlap_ns"] == 0.0
+    assert figures["start_settle_ns"] == pytest.approx(4.5, abs=0.01)
+    assert figures["start_dead_ns"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_start_with_both_devices_on_overlaps_until_the_pmos_is_off():
+    changes = {"pa": [1.5e-9], "na": [], "pb": [], "nb": []}
+    columns = started(changes)
+    columns["v(na)"] = np.full_like(columns["time"], VDDH)
+    figures = fire_path_post.start_figures(columns)
+    assert figures["start_overlap_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["start_settle_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["start_edges"] == 0
+
+
+@pytest.mark.parametrize("a_settle, b_settle", [(4e-9, 9e-9), (9e-9, 4e-9)])
+def test_start_latest_settle_of_two_legs_in_both_orders(a_settle, b_settle):
+    changes = start_changes(return_p=a_settle - 2e-9, return_n=a_settle)
+    columns = started(changes)
+    columns["v(nb)"] = np.interp(columns["time"], *zip(*gate_wave("n", False, [b_settle])))
+    figures = fire_path_post.start_figures(columns)
+    assert figures["start_settle_ns"] == pytest.approx(9.0, abs=0.01)
+    assert figures["start_edges"] == 0
+
+
+def test_start_counts_a_later_pulse_of_the_other_leg():
+    changes = start_changes()
+    changes["pb"] += [200e-9, 202e-9]
+    changes["nb"] += [199e-9, 203e-9]
+    figures = fire_path_post.start_figures(started(changes))
+    assert figures["start_edges"] == 4
+    assert figures["start_overlap_ns"] == 0.0
+
+
+def test_start_with_a_flip_flop_at_0_fails(tmp_path):
+    columns = started(start_changes(), flip_flops={"xskip.gate_b": [(0.0, 0.0)]})
+    assert failed(run_post(tmp_path, columns, ["--start"]))
+
+
+def test_start_with_rst_n_high_fails(tmp_path):
+    columns = started(start_changes())
+    columns["v(rst_n)"] = np.full_like(columns["time"], VDD)
+    assert failed(run_post(tmp_path, columns, ["--start"]))
+
+
+def test_start_with_reset_released_early_fails(tmp_path):
+    assert failed(run_post(tmp_path, started(start_changes(), release=300e-9), ["--start"]))
+
+
+def test_start_with_no_leg_driven_fails(tmp_path):
+    columns = started(start_changes())
+    columns["v(pa)"] = np.full_like(columns["time"], VDDH)
+    columns["v(na)"] = np.full_like(columns["time"], VDDH)
+    assert failed(run_post(tmp_path, columns, ["--start"]))
+
+
+def test_start_leg_that_never_returns_fails(tmp_path):
+    assert failed(run_post(tmp_path, started(start_changes(return_p=2 * STOP)), ["--start"]))
+
+
+@pytest.mark.parametrize("damage", damage.KINDS)
+def test_start_damaged_file_fails(tmp_path, damage):
+    columns = started(start_changes())
+    if damage == "column":
+        del columns["v(xskip.fire_c)"]
+    path = tmp_path / fire_path_post.WAVEFORMS
+    write_wrdata(path, columns)
+    spoil(path, damage, 5000)
+    assert failed(run_post(tmp_path, arguments=["--start"]))
 
 
 # ----------------------------------------------------------------------------
