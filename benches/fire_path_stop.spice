@@ -1,0 +1,117 @@
+alpen-beam fire path reset with the carrier stopped
+* ============================================================================
+* fire_path_stop.spice  carrier stopped while firing, then rst_n asserted
+* ============================================================================
+
+.param period       = 250n
+.param first        = 20n
+.param ref_edge     = 2n
+.param edge         = 5n
+.param carrier_high = 1
+.param max_step     = 0.5n
+
+* The carrier stops in the middle of the A half of period 2 (held high) or
+* of its B half (held low), and rst_n falls one period later.
+.param stop_at      = {first + (1.75 - 0.5*carrier_high)*period}
+.param reset_at     = {stop_at + period}
+.param stop_time    = {reset_at + 2.25*period}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      vss  {vdd}
+Vddh     vddh     vss  {vddh}
+Vss      vss      0    0
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+* carrier at 4 MHz, 50 ohm and 2 ns edges, first rising edge at 20 ns,
+* held at its level from stop_at on
+Vcarrier  carrier_pulse   vss  pulse(0 {vdd} {first-ref_edge/2} {ref_edge} {ref_edge}
++                                    {period/2-ref_edge} {period})
+Bcarrier  carrier_source  vss  v = time < {stop_at} ? v(carrier_pulse) : {vdd*carrier_high}
+Rcarrier  carrier_source  carrier_in  50
+Xcarrier  carrier         carrier_in  vdd  vss  sg13g2_buf_2
+
+* fire_en high throughout
+Vfire     fire_source  vss  {vdd}
+Rfire     fire_source  fire_in  1k
+Xfire     fire_en      fire_in  vdd  vss  sg13g2_buf_1
+
+* rst_n high, falling at reset_at and low to the end
+Vreset    reset_source  vss  pwl(0 {vdd}  {reset_at-edge/2} {vdd}  {reset_at+edge/2} 0)
+Rreset    reset_source  rst_n  1k
+
+* skip level 0, every period fires
+Rskip0    vss  skip0  1k
+Rskip1    vss  skip1  1k
+Rskip2    vss  skip2  1k
+
+* ----------------------------------------------------------------------------
+* Fire path and transducer
+* ----------------------------------------------------------------------------
+
+Xskip     carrier fire_en rst_n skip0 skip1 skip2 drive_a drive_b vdd vss skip_gen
+Xdriver   drive_a drive_b pa na pb nb vdd vddh vss gate_driver
+Xbridge   pa na pb nb outp outn vddh vss hbridge
+
+* wire loads between blocks, as in the channel
+Xw_carrier  carrier  vss  cparasitic c=10f
+Xw_fire     fire_en  vss  cparasitic c=10f
+Xw_drive_a  drive_a  vss  cparasitic c=10f
+Xw_drive_b  drive_b  vss  cparasitic c=10f
+Xw_outp     outp     vss  cparasitic c=50f
+Xw_outn     outn     vss  cparasitic c=50f
+
+* Butterworth-Van Dyke model, series resonance 4.0 MHz, Q 5
+Cclamp    outp  outn  10p
+Rmotion   outp  mot1  500
+Lmotion   mot1  mot2  99.5u
+Cmotion   mot2  outn  15.9p
+
+* ----------------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------------
+
+* skip_gen starts as it stands between two fired periods at level 0, which
+* saves the four periods of its synchronised release: reset and fire enable
+* through, the LFSR at its seed 0001 (bit 0 stored inverted) and gate_a set.
+* The carrier starts low, so the flip-flops that it clocks hold their slave
+* latches (net5, complement net2), and gate_a, clocked by its complement,
+* holds its master (net4, complement net6).
+.ic v(xskip.xreset_meta.net5)={vdd}  v(xskip.xreset_meta.net2)=0
+.ic v(xskip.xreset_sync.net5)={vdd}  v(xskip.xreset_sync.net2)=0
+.ic v(xskip.xfire_meta.net5)={vdd}   v(xskip.xfire_meta.net2)=0
+.ic v(xskip.xfire_sync.net5)={vdd}   v(xskip.xfire_sync.net2)=0
+.ic v(xskip.xlfsr0.net5)=0           v(xskip.xlfsr0.net2)={vdd}
+.ic v(xskip.xlfsr1.net5)=0           v(xskip.xlfsr1.net2)={vdd}
+.ic v(xskip.xlfsr2.net5)=0           v(xskip.xlfsr2.net2)={vdd}
+.ic v(xskip.xlfsr3.net5)=0           v(xskip.xlfsr3.net2)={vdd}
+.ic v(xskip.xgate_a.net4)={vdd}      v(xskip.xgate_a.net6)=0
+.ic v(xskip.xgate_b.net5)=0          v(xskip.xgate_b.net2)={vdd}
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(vdd) v(vddh) v(carrier) v(rst_n) v(drive_a) v(drive_b)
++     v(pa) v(na) v(pb) v(nb)
++     v(xskip.reset_c_n) v(xskip.gate_a) v(xskip.gate_b)
+.tran 20p {stop_time} 0 {max_step}
+
+.control
+set num_threads=1
+run
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata fire_path_gates.txt v(vdd) v(vddh) v(carrier) v(rst_n) v(drive_a) v(drive_b)
++ v(pa) v(na) v(pb) v(nb)
++ v(xskip.reset_c_n) v(xskip.gate_a) v(xskip.gate_b)
+.endc
+
+.end
