@@ -10,8 +10,8 @@ alpen-beam fire path reset with the carrier stopped
 .param carrier_high = 1
 .param max_step     = 0.5n
 
-* The carrier stops in the middle of the A half of period 2 (held high) or
-* of its B half (held low), and rst_n falls one period later.
+* The carrier stops in the A half of period 2 (held high) or in its B half
+* (held low), and rst_n falls one period after the middle of that half.
 .param stop_at      = {first + (1.75 - 0.5*carrier_high)*period}
 .param reset_at     = {stop_at + period}
 .param stop_time    = {reset_at + 2.25*period}
@@ -28,11 +28,13 @@ Vss      vss      0    0
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* carrier at 4 MHz, 50 ohm and 2 ns edges, first rising edge at 20 ns,
-* held at its level from stop_at on
-Vcarrier  carrier_pulse   vss  pulse(0 {vdd} {first-ref_edge/2} {ref_edge} {ref_edge}
-+                                    {period/2-ref_edge} {period})
-Bcarrier  carrier_source  vss  v = time < {stop_at} ? v(carrier_pulse) : {vdd*carrier_high}
+* carrier at 4 MHz, 50 ohm and 2 ns edges, first rising edge at 20 ns, for
+* one and a half periods, then held at its level
+Vcarrier  carrier_source  vss  pwl(0 0
++   {first-ref_edge/2}            0      {first+ref_edge/2}            {vdd}
++   {first+period/2-ref_edge/2}   {vdd}  {first+period/2+ref_edge/2}   0
++   {first+period-ref_edge/2}     0      {first+period+ref_edge/2}     {vdd}
++   {first+1.5*period-ref_edge/2} {vdd}  {first+1.5*period+ref_edge/2} {vdd*carrier_high})
 Rcarrier  carrier_source  carrier_in  50
 Xcarrier  carrier         carrier_in  vdd  vss  sg13g2_buf_2
 
