@@ -54,6 +54,19 @@ with the bench named.
      - about 41 s
      - step limit 1 ns (0.5 ns moved no figure by more than 0.1 ps);
        ss_cold 47 s, ff_hot 44 s
+   * - fire_path_start, 2.5 periods
+     - about 35 s
+     - step limit 0.5 ns, 71 s for both carrier halves at tt, 72 s at
+       ss_cold, 76 s at ff_hot
+   * - fire_path_stop, 4.5 and 5 periods
+     - about 70 s
+     - step limit 0.5 ns, 144 s for both carrier levels at tt, 157 s at
+       ss_cold, 136 s at ff_hot. A step limit of 0.1 ns took 187 s for the
+       held-high run at tt and moved the settling by 11 ps.
+   * - code_change, 9 periods
+     - about 4.3 min
+     - step limit 0.5 ns, 260 s at tt, 239 s at ff_hot. A step limit of
+       0.25 ns moved the pulse after code 4 to 7 by 8 ps at tt.
 
 2 The channel against its aim
 -----------------------------

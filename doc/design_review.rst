@@ -63,8 +63,12 @@ in signoff/pending.
      - serious
      - rst_n clears the carrier-domain synchroniser and gate registers at
        once, with a synchronised release.
-     - Fire-path bench with rst_n asserted mid A half: see section 3. The
-       cases with the flip-flops started at 1 and with ref stopped: not built.
+     - Fire-path bench with rst_n asserted mid A half: see section 4.
+       Fire-path bench with every flip-flop of skip_gen started at 1 under
+       reset (fire_path_start), and one with the carrier stopped high or low
+       while firing before rst_n falls (fire_path_stop), each in both
+       carrier halves: run at tt, ss_cold and ff_hot, 0 edges and 0 ns
+       overlap, see section 4.
    * - DR6
      - A runt on the carrier could leave the LFSR in 0000, and a code change
        could land in a fired period.
@@ -72,8 +76,12 @@ in signoff/pending.
      - The LFSR is held at its seed while the fire enable is low, and its
        feedback leaves 0000. Codes change only after en has been low for
        6 periods.
-     - skip_gen started at 0000: run at tt, leaves it in 1 period. The code
-       change just after a tap 0 edge during the en-low latency: not built.
+     - skip_gen started at 0000: run at tt, leaves it in 1 period. Codes
+       0 to 4, 4 to 7 and 7 to 0 changed just after a tap 0 edge once en has
+       been low for 6 periods, from ideal taps through tap_mux, skip_gen,
+       gate_driver and the bridge (code_change): run at tt, ss_cold and
+       ff_hot, shortest carrier pulse 0.26 ns and 0 gate edges, see
+       section 4. The channel or model case: not built.
    * - DR7
      - The dead-time floor was set at ff_hot, though the thick-oxide chain is
        fastest at 0 C.
@@ -299,6 +307,24 @@ corner, unless a row says otherwise.
    * - skip_gen_seed, tt
      - lfsr_exit_periods
      - 1
+   * - fire_path_start, tt, ss_cold and ff_hot, carrier low and high at
+       the start
+     - start_edges, start_overlap_ns, start_settle_ns
+     - 0 and 0 ns in all six runs; the driven leg is at rest 5.17 and
+       5.24 ns after the start at tt, 7.13 and 7.22 ns at ss_cold, 4.14 and
+       4.18 ns at ff_hot
+   * - fire_path_stop, tt, ss_cold and ff_hot, carrier held low and high
+     - reset_edges, reset_overlap_ns, reset_settle_ns
+     - 0 and 0 ns in all six runs; the driven leg is at rest 5.58 and
+       5.79 ns after rst_n at tt, 7.91 and 8.23 ns at ss_cold, 4.43 and
+       4.57 ns at ff_hot
+   * - code_change, tt, ss_cold and ff_hot, each at the delays found for
+       it (0.6375 and 1 ns, 1.2125 and 1.6125 ns, 0.375 and 0.775 ns)
+     - change_pulse_ns for codes 0 to 4, 4 to 7 and 7 to 0; change_edges;
+       carrier_runts
+     - 0.437, 0.826 and 32.2 ns at tt, 0.586, 0.868 and 125.0 ns at
+       ss_cold, 0.264, 0.585 and 32.0 ns at ff_hot; 0 edges and 0 runts
+       everywhere
    * - driver, ff_hot at 0 C and ss_cold at 70 C
      - dead_time_ns, dead_time_max_ns
      - 1.53 ns and 3.99 ns
@@ -370,6 +396,46 @@ over 1 us with the taps running, codes 0, 3, 5 and 6 at tt): the carrier
 stays low until the first set pulse, at vdd 0.64 to 0.86 V, and the
 shortest pulse after that is 123 ns. The latch itself needs a set pulse
 of about 0.12 ns at ss_cold; the pulse generators give 0.61 ns there.
+
+The code_change bench changes the code just after the first tap 0 edge
+that comes once en has been low for 6 periods, with en taken one period
+ahead of fire_en, the shortest latency of cal_ctrl. That is 5.6 periods
+after fire_en falls. Its figure depends on where the change lands. The pulse that a
+change cuts short is shortest when the change comes just late enough for
+the tap 0 edge to act first, and a little earlier the change adds no pulse
+and the carrier misses one period. At tt, with the middle of the pin ramps
+0.7, 0.8, 0.9 and 1 ns after the source edge of tap 0, code 0 to 4 cut the
+carrier's high pulse to 0.658, 0.827, 0.956 and 1.072 ns, and at 0.6 ns
+it added none (signoff sim, code_change, delays set with --at). The delays
+of each corner were found by halving the span between a delay that adds
+no pulse and one that adds a pulse, to 12.5 ps at tt, 18.75 ps at ss_cold
+and 9.4 ps at ff_hot, and each corner's rows run at the late end of its
+span. The table below gives the spans.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Code 0 to 4, delay in ns (pulse)
+     - Code 4 to 7, delay in ns (pulse)
+   * - tt
+     - 0.625 (none) to 0.6375 (0.437 ns)
+     - 0.9875 (none) to 1 (0.826 ns)
+   * - ss_cold
+     - 1.19375 (none) to 1.2125 (0.586 ns)
+     - 1.59375 (none) to 1.6125 (0.868 ns)
+   * - ff_hot
+     - 0.365625 (none) to 0.375 (0.264 ns)
+     - 0.765625 (none) to 0.775 (0.585 ns)
+
+At ff_hot the pulse after code 0 to 4 fell from 0.522 to 0.401 and
+0.264 ns as the delay came down from 0.4875 to 0.4125 and 0.375 ns, so
+within the last 9.4 ps it may be shorter still, below the 0.36 ns of the
+earlier study decks. The rows hold only at the delays that they run. Code 7
+to 0 never cut a pulse short. At tt and ff_hot it resets the carrier about
+1.6 ns after the change, so the carrier misses one period, and at ss_cold
+it adds no pulse. No run gave a runt or a gate edge after a change.
 
 Also outside signoff: the tap_mux bench at sf and fs (tt's voltage and temperature)
 gives a set against reset skew of 3.4 and 2.0 ps and a code skew of 2.3 and

@@ -64,6 +64,9 @@ The figures of the sign-off run of CI are in its report, build/signoff.
 | false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
+| start_edges, start_overlap, start_settle (own) | 0, 0 ns, at most 25 ns | 0, 0 ns, 4.14 to 7.22 ns | tt, ss_cold, ff_hot | signoff sim, fire_path_start, schematic |
+| stopped_reset_edges, stopped_reset_overlap, stopped_reset_settle (own) | 0, 0 ns, at most 25 ns | 0, 0 ns, 4.43 to 8.23 ns | tt, ss_cold, ff_hot | signoff sim, fire_path_stop, schematic |
+| code_change_pulse, code_change_runts, code_change_edges (own, one set a corner) | at least 0.11 ns, 0, 0 | 0.264 to 0.586 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, code_change, schematic |
 | range_slow, range_fast (dtc_core) | tap 8 at code 16 at least, at code 239 at most 250 ns | 299.9 to 435.3 ns, 171.8 to 216.7 ns | tt, ss_cold, ff_hot | signoff run, dtc_core, extracted |
 | dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
