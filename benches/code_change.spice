@@ -26,7 +26,8 @@ alpen-beam phase code changed while firing has ended
 * late enough for the tap 0 edge to act first. At tt that delay lies between
 * 0.625 and 0.6375 ns for 0 to 4 and between 0.9875 and 1 ns for 4 to 7, and
 * 12.5 ps earlier the change adds no pulse at all. Both delays sit at the
-* late end of these spans. 7 to 0 gives about 32 ns from 0.3 to 1 ns.
+* late end of these spans, and the rows of the other corners set the delays
+* found there. 7 to 0 gives about 32 ns from 0.3 to 1 ns.
 .param period6      = {first + 6*period}
 .param period7      = {first + 7*period}
 .param period8      = {first + 8*period}
