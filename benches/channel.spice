@@ -10,36 +10,47 @@
 * source charges about 40 pF of DAC gate from zero, which takes about 3 us,
 * and a search started earlier reads a line that is still slowing down and
 * restarts (48.8 periods to cal_done at ss_cold when released after 2).
-* Firing runs on for about four periods after en falls, so each code changes
-* only after en has been low for 6 periods. en rises before cal_done so that
-* the fire gate is exercised. The fired fraction is judged at the typical
-* corner only, so code 7 runs a whole LFSR cycle only there (1.2 V and 3.3 V)
-* and fires for a few periods elsewhere.
+* ref starts 4 periods before the release, so that the line, the tap
+* multiplexer and skip_gen's reset synchroniser run before the search
+* starts; until then only the bias charges, and an idle period takes about
+* a seventh of the time of a running one.
+* Firing starts about 3.5 periods after en rises (and not before cal_done)
+* and runs on for about 3 periods after en falls, so each code changes only
+* after en has been low for 6 periods. en rises before cal_done so that the
+* fire gate is exercised. The phase error is judged at level 4, where the
+* run fires at codes 0, 4 and 7. The level 0 run serves the fired fraction
+* and the 1.2 V current and goes from code 0 straight to code 7. The fired
+* fraction is judged at the typical corner only, so code 7 runs a whole
+* LFSR cycle only there (1.2 V and 3.3 V) and fires for a few periods
+* elsewhere.
 .param skip_level = 4
 .param period     = 250n
+.param ref_start  = {12*period}
 .param release    = {16*period}
 .param code0_on   = {38*period}
-.param code0_off  = {48*period}
-.param code4_set  = {54*period}
-.param code4_on   = {54.5*period}
-.param code4_off  = {58*period}
-.param code7_set  = {64*period}
-.param code7_on   = {64.5*period}
+.param code0_off  = {44*period}
+.param all_codes  = {skip_level > 0}
 .param typical    = {abs(vdd-1.2) < 1m && abs(vddh-3.3) < 1m}
-.param stop_time  = {code7_on + (typical ? 19 : 7)*period}
+.param code4_set  = {50*period}
+.param code4_on   = {50.5*period}
+.param code7_set  = {all_codes ? 60*period : code4_set}
+.param cycle_on   = {all_codes ? 60.5*period : code4_on}
+.param stop_time  = {cycle_on + (typical ? 19 : 7)*period}
+.param code4_off  = {all_codes ? 54*period : stop_time + period}
+.param code7_on   = {all_codes ? cycle_on : stop_time + 2*period}
 .param edge       = 5n
 
-* The kit flip-flops keep about 1 fC on their latch nodes, far below the
-* default charge tolerance of 10 fC, and without a tighter chgtol a time step
-* can flip them. 1 fC holds them and costs 30 % less time than 0.1 fC. The
-* project's reltol of 1e-4 stays: at 1e-3 the channel stopped with 'timestep
-* too small' at ss_cold. Steps are held to 1 ns, because a longer step at
-* ff_hot failed in a way that no smaller retry recovered from. accuracy = 2
-* halves the step limit and both tolerances, to show how far the figures
-* move.
+* The deck keeps the project's options (gear, reltol 1e-4) and ngspice's
+* charge tolerance of 10 fC, which ngspice scales by reltol, so the kit
+* flip-flops' latch charge of about 1 fC is held to 1e-18 C. A tolerance of
+* 1 fC took half as long again, and the trapezoidal rule stopped with
+* 'timestep too small' at every corner, as reltol 1e-3 did at ss_cold (the
+* record of CPU time gives the attempts). Steps are held to 1 ns, because a
+* longer step at ff_hot failed in a way that no smaller retry recovered
+* from. accuracy = 2 halves the step limit and both tolerances, to show how
+* far the figures move.
 .param accuracy   = 1
 .csparam accuracy = {accuracy}
-.option chgtol=1e-15
 
 * supplies
 * Both supplies ramp up from zero over 20 ns while rst_n is low, and the run
@@ -49,7 +60,7 @@ vdd  vdd  0 pwl(0 0 20n {vdd})
 vddh vddh 0 pwl(0 0 20n {vddh})
 
 * reference clock, 50 ohm and 2 ns edges
-vref  ref_source 0 pulse(0 {vdd} {period/4} 2n 2n {period/2-2n} {period})
+vref  ref_source 0 pulse(0 {vdd} {ref_start+period/4} 2n 2n {period/2-2n} {period})
 rref  ref_source ref 50
 
 * bias current with its source impedance
@@ -98,7 +109,7 @@ set num_threads=1
 set xtrtol=7
 
 if accuracy > 1
-  option reltol=5e-5 chgtol=5e-16
+  option reltol=5e-5 chgtol=5e-15
 end
 run
 rusage time

@@ -194,9 +194,76 @@ had finished after 90 minutes (signoff sim, channel, about 82 CPU-minutes
 each), so the run may now take 180 minutes (minutes = 60 with patience 3).
 The CPU time of a run depends on the machine's load. The 30 trim samples of
 make trim-sigma took 5.8 CPU-minutes each on the same loaded machine,
-against about 2 minutes alone.
+against 2.4 minutes for the nine runs of section 1 together.
 
 The clean-clone run of .ci/run at debcaa8 (CI=true, empty HOME, 8 cores,
 /usr/bin/time) took 2 h 51 min of wall time and 43,886 s of user time
-(731 core-minutes), with the channel runs on the extracted core taking about
-115 to 135 CPU-minutes each.
+(731 core-minutes). Its four channel runs on the extracted core gave 6,910
+(ff_hot), 7,036 (ss_cold), 7,900 (tt, level 4) and 8,264 s (tt, level 0)
+of analysis time in their logs, about 1,900 time points a period.
+
+5 Charge tolerance and schedule
+-------------------------------
+
+Slices of 14 periods at tt (rst_n released after 4 periods, 3.5 us), seven
+at once on the 8 cores, compared the options and the netlist of the core.
+Each is one ngspice run of the channel deck of the CI run at debcaa8, timed
+by /usr/bin/time and ngspice's rusage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Slice
+     - CPU time
+     - Result
+   * - deck of debcaa8 (gear, reltol 1e-4, chgtol 1 fC)
+     - over 900 s
+     - 3.09 us reached after about 900 s, then stopped
+   * - schematic core; extracted core without coupling capacitors; with
+       those under 0.1 fF dropped; KLU solver
+     - 
+     - 1.62 to 1.74 us after about 7 minutes, against 1.72 us for the deck
+       of debcaa8; stopped there
+   * - trapezoidal rule
+     - 815 s
+     - 16,191 time points, 7,205 rejected; 89 % of the time in device
+       evaluation
+   * - chgtol 10 fC (ngspice's default)
+     - 655 s
+     - 
+   * - trapezoidal rule and chgtol 10 fC
+     - 458 s
+     - 
+   * - ss_cold, trapezoidal rule and reltol 1e-3
+     - 
+     - 'timestep too small' at 3.30 us
+
+The full channel runs then used the schedule of the deck (ref from 4 periods
+before the release, level 0 from code 0 straight to code 7: 79.5 periods at
+tt level 4, 69.5 at tt level 0 and 67.5 at ss_cold and ff_hot, the first 12
+of them with the line idle). With the trapezoidal rule and chgtol 10 fC all
+four runs stopped with 'timestep too small' (ss_cold at 3.59 us, ff_hot at
+7.59 us, tt at 7.84 us and, at level 0, 13.3 us; signoff sim, channel). With
+gear and chgtol 10 fC, the setting of the deck, the runs met every row
+(signoff sim, channel, extracted core, with up to six runs at once):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - Analysis time
+     - Figures
+   * - tt, level 0, 69.5 periods
+     - 2,455 s
+     - phase error 0.64 ns, cal_periods 25.75, fired_error 0, idd 148.4 uA,
+       no overlap, skip or early edge
+   * - ss_cold, level 4, 67.5 periods
+     - 2,251 s
+     - phase error 0.65 ns, cal_periods 25.75, no overlap, skip or early
+       edge
+
+The runs at tt and ff_hot at level 4 with this deck were still running,
+after 29 CPU-minutes each with two runs on the machine, when this record
+was written.

@@ -241,7 +241,11 @@ current circuit.
        search that aims the code before the end check (5 to 11 launches
        in place of 22).
      - The record of CPU time; the aims still missed are listed in
-       signoff/pending.
+       signoff/pending. On the extracted core the CI run at debcaa8 took
+       731 core-minutes; the channel deck then took ngspice's charge
+       tolerance and a shorter schedule, and its runs fell from 6,910 to
+       8,264 s to about 2,300 to 2,500 s (record of CPU time, section 5).
+       No clean-clone run of that deck is recorded.
    * - RV9
      - vddh through 2 nH and 0.3 ohm rings to 4.26 V at ff and 0 C.
      - major
@@ -264,8 +268,13 @@ current circuit.
    * - RE3
      - The channel's budget contradicted its schedule.
      - major
-     - A whole LFSR cycle at code 7 only at tt; charge tolerance of 1 fC.
-     - The record of CPU time.
+     - A whole LFSR cycle at code 7 only at tt; ngspice's charge tolerance
+       of 10 fC, which the flip-flops keep at reltol 1e-4; ref started
+       4 periods before the release; level 0 from code 0 straight to
+       code 7.
+     - The record of CPU time, section 5: signoff sim, channel, tt at
+       level 0 and ss_cold at level 4, met; tt and ff_hot at level 4 had
+       not ended when the record was written.
    * - RE4
      - The error budget understated its rows.
      - minor

@@ -155,9 +155,9 @@ parallel units merged), three of the four channel runs stopped with
 'Timestep too small': ss_cold at 340 ns, ff_hot at 723 ns and tt at level 0
 at 4.84 us, at reltol 1e-3. The ss_cold deck failed at the same instant
 with itl4 = 100 and with gmin = 1e-11, and when it kept reltol at 1e-4 to
-600 ns it stopped at 1.17 us with trouble at node ref. Not fixed yet: the
-channel configuration simulates the schematic core, and the drawn core is
-signed off in its own configuration (listed in signoff/pending).
+600 ns it stopped at 1.17 us with trouble at node ref. The channel deck
+therefore keeps the project's reltol of 1e-4, with which every run on the
+extracted core ends (note 17).
 
 14 Range lost to narrow units
 -----------------------------
@@ -301,3 +301,27 @@ remains the larger error of the search.
    * - step_mean_ns
      - 31.335
      - 31.258
+
+17 Channel time-out on the extracted core
+-----------------------------------------
+
+With the extracted core in the channel configuration, no channel run had
+ended after the bench's 90 minutes (signoff sim, channel, three corners
+together with four other runs on the 8 cores). In the clean-clone CI run at
+debcaa8, allowed 180 minutes, the four runs took 6,910 to 8,264 s of
+analysis time for 71.5 to 83.5 periods, about 1,900 time points a period,
+and the whole of CI 2 h 51 min. The extracted core was not the cause:
+slices of 14 periods at tt, seven at once, ran as far in the same time with
+the schematic core, with Magic's coupling capacitors left out and with
+those under 0.1 fF dropped (1.62 to 1.72 us after about 7 minutes). 89 % of
+the time is the evaluation of the channel's 980 PSP instances, 456 of them
+in skip_gen's kit cells. Two causes could be removed. The charge tolerance
+of 1 fC, which ngspice scales by reltol, held the kit flip-flops to
+1e-19 C where 1e-18 C keeps them (655 s for the slice with ngspice's 10 fC,
+against about 1,000 s). And rst_n is held 16 periods for the bias, while
+the line ran from ref through all of them. The deck now keeps the default
+charge tolerance, starts ref 4 periods before the release and takes the
+level 0 run from code 0 straight to code 7. The trapezoidal rule (815 s for
+the slice, 458 s with the default charge tolerance) stopped with 'timestep
+too small' in all four full runs (3.6 to 13.3 us) and is not used. The record of CPU time gives the
+runs and their figures.

@@ -48,8 +48,9 @@ that made it and whether it comes from the schematic or the extracted core.
 The channel configuration simulates the extracted dtc_core (its parallel
 units merged), and the drawn core is also signed off in its own
 configuration (signoff/dtc_core.toml). The figures of the sign-off run of
-CI are in its report, build/signoff, and the channel figures below come from
-the schematic until that run is recorded here.
+CI are in its report, build/signoff. The channel rows below give the CI run
+at debcaa8, before the channel deck's charge tolerance and schedule changed,
+and the runs of the present deck (signoff sim), both on the extracted core.
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
@@ -58,7 +59,10 @@ the schematic until that run is recorded here.
 | channel, phase error after calibration | at most 2.5 ns | 0.38 ns, 0.47 ns, 0.18 ns | tt, ss_cold, ff_hot, level 4 | signoff run in CI at debcaa8, channel, extracted core |
 | cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
 | no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
-| fired_fraction, idd | at most 0.0625 | 0.033, 148.2 uA at level 4 | tt, level 4 | signoff run in CI at debcaa8, channel, extracted core |
+| fired_fraction | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff run in CI at debcaa8, channel, extracted core |
+| idd_core | at most 300 uA | 148.4 uA | tt, level 0 | signoff run in CI at debcaa8, channel, extracted core |
+| channel, cal_time, no_overlap, skip_still, trim_first | at most 2.5 ns, 32 periods, 0 | 0.65 ns, 25.75 periods, 0 ns, 0, 0 | ss_cold, level 4 | signoff sim, channel, extracted core, present deck |
+| channel, cal_time, fired_fraction, idd_core | at most 2.5 ns, 32 periods, 0.0625, 300 uA | 0.64 ns, 25.75 periods, 0, 148.4 uA | tt, level 0 | signoff sim, channel, extracted core, present deck |
 | cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
 | fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel, schematic (1) |
 | idd_core | at most 300 uA | 146.9 uA | tt, level 0 | signoff sim, channel, schematic (1) |
