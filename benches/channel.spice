@@ -12,8 +12,9 @@
 * restarts (48.8 periods to cal_done at ss_cold when released after 2).
 * ref starts 4 periods before the release, so that the line, the tap
 * multiplexer and skip_gen's reset synchroniser run before the search
-* starts; until then only the bias charges, and an idle period takes about
-* a seventh of the time of a running one.
+* starts; until then only the bias charges, and an idle period needs few
+* time points beyond those that the step limit sets (the idle periods were
+* not timed apart).
 * Firing starts about 3.5 periods after en rises (and not before cal_done)
 * and runs on for about 3 periods after en falls, so each code changes only
 * after en has been low for 6 periods. en rises before cal_done so that the
@@ -42,13 +43,16 @@
 
 * The deck keeps the project's options (gear, reltol 1e-4) and ngspice's
 * charge tolerance of 10 fC, which ngspice scales by reltol, so the kit
-* flip-flops' latch charge of about 1 fC is held to 1e-18 C. A tolerance of
-* 1 fC took half as long again, and the trapezoidal rule stopped with
+* flip-flops' latch charge of about 1 fC is held to 1e-18 C. A slice of
+* 3.5 us at 1 fC had reached 3.09 us after about 900 s, where 10 fC ended it
+* in 655 s, and the trapezoidal rule stopped with
 * 'timestep too small' at every corner, as reltol 1e-3 did at ss_cold (the
-* record of CPU time gives the attempts). Steps are held to 1 ns, because a
-* longer step at ff_hot failed in a way that no smaller retry recovered
-* from. accuracy = 2 halves the step limit and both tolerances, to show how
-* far the figures move.
+* record of CPU time gives the attempts). Steps are held to 0.5 ns: at 1 ns
+* the bridge edges at codes 4 and 7 moved by up to 0.3 ns and the phase
+* error at tt read 0.65 ns where 0.5 ns gives 0.34 ns, in the same CPU time
+* (failure notes, section 20), and a longer step at ff_hot failed in a way that no
+* smaller retry recovered from. accuracy = 2 halves the step limit and both
+* tolerances, to show how far the figures move.
 .param accuracy   = 1
 .csparam accuracy = {accuracy}
 
@@ -101,7 +105,7 @@ cm motional2 outn 15.9p
 .save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 +     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
 +     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
-.tran 0.5n {stop_time} 0 {1n/accuracy} uic
+.tran 0.5n {stop_time} 0 {0.5n/accuracy} uic
 
 .control
 set num_threads=1

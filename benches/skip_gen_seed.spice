@@ -42,29 +42,35 @@ Xload_b4  drive_b4  0  cparasitic  c=5f
 * ----------------------------------------------------------------------------
 
 * The LFSR starts at 0000 with the fire enable already through its
-* synchroniser, so only the feedback can leave 0000. Each flip-flop is set
-* in its slave latch (net5 is Q, net2 its complement), which holds while the
-* carrier is low. Bit 0 is stored inverted.
-.ic v(xlevel0.xreset_meta.net5)=1.2 v(xlevel0.xreset_meta.net2)=0
-+   v(xlevel0.xreset_sync.net5)=1.2 v(xlevel0.xreset_sync.net2)=0
-+   v(xlevel0.xfire_meta.net5)=1.2  v(xlevel0.xfire_meta.net2)=0
-+   v(xlevel0.xfire_sync.net5)=1.2  v(xlevel0.xfire_sync.net2)=0
-+   v(xlevel0.xlfsr0.net5)=1.2      v(xlevel0.xlfsr0.net2)=0
-+   v(xlevel0.xlfsr1.net5)=0        v(xlevel0.xlfsr1.net2)=1.2
-+   v(xlevel0.xlfsr2.net5)=0        v(xlevel0.xlfsr2.net2)=1.2
-+   v(xlevel0.xlfsr3.net5)=0        v(xlevel0.xlfsr3.net2)=1.2
-+   v(xlevel0.xgate_a.net5)=0       v(xlevel0.xgate_a.net2)=1.2
-+   v(xlevel0.xgate_b.net5)=0       v(xlevel0.xgate_b.net2)=1.2
-.ic v(xlevel4.xreset_meta.net5)=1.2 v(xlevel4.xreset_meta.net2)=0
-+   v(xlevel4.xreset_sync.net5)=1.2 v(xlevel4.xreset_sync.net2)=0
-+   v(xlevel4.xfire_meta.net5)=1.2  v(xlevel4.xfire_meta.net2)=0
-+   v(xlevel4.xfire_sync.net5)=1.2  v(xlevel4.xfire_sync.net2)=0
-+   v(xlevel4.xlfsr0.net5)=1.2      v(xlevel4.xlfsr0.net2)=0
-+   v(xlevel4.xlfsr1.net5)=0        v(xlevel4.xlfsr1.net2)=1.2
-+   v(xlevel4.xlfsr2.net5)=0        v(xlevel4.xlfsr2.net2)=1.2
-+   v(xlevel4.xlfsr3.net5)=0        v(xlevel4.xlfsr3.net2)=1.2
-+   v(xlevel4.xgate_a.net5)=0       v(xlevel4.xgate_a.net2)=1.2
-+   v(xlevel4.xgate_b.net5)=0       v(xlevel4.xgate_b.net2)=1.2
+* synchroniser, so only the feedback can leave 0000. In the kit flip-flop
+* net5 is Q and net2 its complement in the slave latch, which holds while
+* the clock pin is low; net4 is the master's stored D and net6 its
+* complement, which hold while the clock pin is high. The carrier is low at
+* the start, so every flip-flop is set in its slave, and gate_a, clocked by
+* the inverted carrier, in its master as well, since its slave then follows
+* the master. Bit 0 is stored inverted. Levels are the corner's vdd.
+.ic v(xlevel0.xreset_meta.net5)={vdd} v(xlevel0.xreset_meta.net2)=0
++   v(xlevel0.xreset_sync.net5)={vdd} v(xlevel0.xreset_sync.net2)=0
++   v(xlevel0.xfire_meta.net5)={vdd}  v(xlevel0.xfire_meta.net2)=0
++   v(xlevel0.xfire_sync.net5)={vdd}  v(xlevel0.xfire_sync.net2)=0
++   v(xlevel0.xlfsr0.net5)={vdd}      v(xlevel0.xlfsr0.net2)=0
++   v(xlevel0.xlfsr1.net5)=0        v(xlevel0.xlfsr1.net2)={vdd}
++   v(xlevel0.xlfsr2.net5)=0        v(xlevel0.xlfsr2.net2)={vdd}
++   v(xlevel0.xlfsr3.net5)=0        v(xlevel0.xlfsr3.net2)={vdd}
++   v(xlevel0.xgate_a.net5)=0       v(xlevel0.xgate_a.net2)={vdd}
++   v(xlevel0.xgate_a.net4)=0       v(xlevel0.xgate_a.net6)={vdd}
++   v(xlevel0.xgate_b.net5)=0       v(xlevel0.xgate_b.net2)={vdd}
+.ic v(xlevel4.xreset_meta.net5)={vdd} v(xlevel4.xreset_meta.net2)=0
++   v(xlevel4.xreset_sync.net5)={vdd} v(xlevel4.xreset_sync.net2)=0
++   v(xlevel4.xfire_meta.net5)={vdd}  v(xlevel4.xfire_meta.net2)=0
++   v(xlevel4.xfire_sync.net5)={vdd}  v(xlevel4.xfire_sync.net2)=0
++   v(xlevel4.xlfsr0.net5)={vdd}      v(xlevel4.xlfsr0.net2)=0
++   v(xlevel4.xlfsr1.net5)=0        v(xlevel4.xlfsr1.net2)={vdd}
++   v(xlevel4.xlfsr2.net5)=0        v(xlevel4.xlfsr2.net2)={vdd}
++   v(xlevel4.xlfsr3.net5)=0        v(xlevel4.xlfsr3.net2)={vdd}
++   v(xlevel4.xgate_a.net5)=0       v(xlevel4.xgate_a.net2)={vdd}
++   v(xlevel4.xgate_a.net4)=0       v(xlevel4.xgate_a.net6)={vdd}
++   v(xlevel4.xgate_b.net5)=0       v(xlevel4.xgate_b.net2)={vdd}
 
 * ----------------------------------------------------------------------------
 * Run and figures

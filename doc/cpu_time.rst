@@ -19,12 +19,13 @@ with the bench named.
    * - Bench
      - CPU time
      - Note
-   * - channel, 69.5 periods at tt and 57.5 elsewhere
-     - about 52 min
-     - reltol 1e-4, chgtol 1e-15, step limit 1 ns, new dtc_core and
-       tap_mux: 12,450 CPU-seconds for the four runs of the channel rows
-       (signoff sim, channel, all corners, before the supply ramp). The aim
-       of 25 minutes is missed (section 2).
+   * - channel, 79.5 periods at tt level 4, 69.5 at level 0, 67.5 at
+       ss_cold and ff_hot
+     - 29 to 34 min
+     - gear, reltol 1e-4, ngspice's chgtol, step limit 0.5 ns, extracted
+       core: 1,725 to 2,033 CPU-seconds a run (signoff sim, channel, the
+       four runs with two other channel runs beside them; section 6). The aim
+       of 25 minutes is missed (sections 2, 4 and 5).
    * - trim, one sample
      - about 2 min
      - 1,293 CPU-seconds for nine runs at the three corners and at ibias 8
@@ -264,6 +265,62 @@ gear and chgtol 10 fC, the setting of the deck, the runs met every row
      - phase error 0.65 ns, cal_periods 25.75, no overlap, skip or early
        edge
 
-The runs at tt and ff_hot at level 4 with this deck were still running,
-after 29 CPU-minutes each with two runs on the machine, when this record
-was written.
+   * - ff_hot, level 4, 67.5 periods
+     - 2,898 s
+     - phase error 0.42 ns, no overlap, skip or early edge
+   * - tt, level 4, 79.5 periods
+     - 3,463 s
+     - phase error 0.65 ns, fired_error 0.033, no overlap, skip or early
+       edge
+
+The clean-clone run of .ci/run at 69b7099 (CI=true, empty HOME, 8 cores,
+/usr/bin/time) took 1 h 18 min of wall time and 26,754 s of user time
+(446 core-minutes), against 731 at debcaa8. Its four channel runs gave
+2,749 to 3,258 s of analysis time, the slowest corner about twice the aim of
+25 minutes. signoff/dtc_core.toml ran beside the channel's configuration.
+Its sign-off of alpen_beam failed only on the pending row tap_pattern, which
+was met and has since been removed; every other failure was a pending row.
+The CI run at the landing of 512f790 reported 5,043 s of wall time; its core
+count and CPU time were not reported to the project.
+
+6 Step limit of the channel
+---------------------------
+
+The run of make channel-accuracy showed that the channel's phase error
+moved by 0.3 ns between step limits of 1 and 0.5 ns (failure notes,
+section 20), and the deck now holds the step to 0.5 ns. The six runs below
+ran together on the 8 cores, with nothing else running, and give ngspice's
+analysis time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - Analysis time
+     - Phase error
+   * - tt, level 4, step limit 0.5 ns (signoff sim, channel)
+     - 2,033 s
+     - 0.344 ns
+   * - tt, level 0, step limit 0.5 ns (signoff sim, channel)
+     - 1,842 s
+     - 0.337 ns
+   * - ss_cold, level 4, step limit 0.5 ns (signoff sim, channel)
+     - 1,725 s
+     - 0.458 ns
+   * - ff_hot, level 4, step limit 0.5 ns (signoff sim, channel)
+     - 1,730 s
+     - 0.179 ns
+   * - tt, level 4, step limit 1 ns, the same netlist, by hand
+     - 2,030 s
+     - 0.646 ns
+   * - tt, level 4, step limit 0.25 ns, tolerances halved (make
+       channel-accuracy)
+     - 3,141 s
+     - 0.252 ns
+
+The halved step costs no measurable time: the 1 ns run took as long as the
+0.5 ns run beside it, with 68,397 time points against 77,967. The runs of
+section 5 took longer (2,251 to 3,463 s) with up to six runs at once and
+others on the machine, so the load, and not the step, made the difference
+between the two sections.

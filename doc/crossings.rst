@@ -49,6 +49,196 @@ crossing, as the table below shows (signoff sim, make crossings).
 2 Trim bench
 ------------
 
+2.1 Present detector, extracted core
+....................................
+
+The trim bench ran once at the four crossings of the trim range, at ibias
+9.5, 10 and 10.5 uA, and with the rows false_lock_low_bias and
+false_lock_high_bias at 8 and 12 uA, and at ff_hot and ss_cold with 9.5 and
+10.5 uA, with no mismatch (signoff sim, make trim-crossings, and the same
+command at ff_wcs_hot and ss_bcs_cold with 9.5 and 10.5 uA and at sf_typ and
+fs_typ with 9.5 and 10.5 uA, which the target now runs too). Each run used
+the present phase detector and the extracted dtc_core: the netlist that
+each run simulated, cells.spice in its folder, holds dtc_core as extracted
+by the project, although signoff sim's row lines say 'on the schematic'.
+The table below gives the trimmed code, the number of launches and the
+figures of the rows; lock_ok is 1 where tap 8 at the final code lies no
+farther from 250 ns than at the code above it, as read at its launch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 14 14 24
+
+   * - Crossing and ibias
+     - Code
+     - Launches
+     - tap_error_ns
+     - tap_pattern_ns
+     - lock_ok
+   * - ff_wcs_hot, 10 uA
+     - 207
+     - 6
+     - 0.632
+     - 0.139
+     - 1
+   * - ss_bcs_cold, 10 uA
+     - 49
+     - 6
+     - 0.765
+     - 0.125
+     - 1
+   * - sf_typ, 10 uA
+     - 118
+     - 7
+     - 0.229
+     - 0.096
+     - 1
+   * - fs_typ, 10 uA
+     - 118
+     - 7
+     - 0.697
+     - 0.100
+     - 1
+   * - ff_wcs_hot, 9.5 uA
+     - 231
+     - 6
+     - 0.113
+     - 0.127
+     - 1
+   * - ff_wcs_hot, 10.5 uA
+     - 187
+     - 6
+     - 0.119
+     - 0.123
+     - 1
+   * - ss_bcs_cold, 9.5 uA
+     - stopped
+     -
+     -
+     -
+     - (see below)
+   * - ss_bcs_cold, 10.5 uA
+     - 36
+     - 6
+     - 0.323
+     - 0.121
+     - 1
+   * - sf_typ, 9.5 uA
+     - 136
+     - 6
+     - 0.569
+     - 0.103
+     - 1
+   * - sf_typ, 10.5 uA
+     - 101
+     - 6
+     - 0.361
+     - 0.099
+     - 1
+   * - fs_typ, 9.5 uA
+     - 137
+     - 6
+     - 0.279
+     - 0.092
+     - 1
+   * - fs_typ, 10.5 uA
+     - 102
+     - 6
+     - 0.155
+     - 0.089
+     - 1
+   * - ff_hot, 9.5 uA
+     - 207
+     - 6
+     - 0.132
+     - 0.146
+     - 1
+   * - ff_hot, 10.5 uA
+     - 165
+     - 6
+     - 0.243
+     - 0.146
+     - 1
+   * - ss_cold, 9.5 uA
+     - 88
+     - 6
+     - 0.422
+     - 0.121
+     - 1
+   * - ss_cold, 10.5 uA
+     - 57
+     - 6
+     - 0.568
+     - 0.121
+     - 1
+   * - ff_wcs_hot, 8 uA
+     - none (255)
+     - 3
+     - no lock
+     - no lock
+     - 0, cal_done low
+   * - ff_wcs_hot, 12 uA
+     - 134
+     - 6
+     - 0.641
+     - 0.138
+     - 1
+   * - ss_bcs_cold, 8 uA
+     - 121
+     - 6
+     - 0.504
+     - 0.126
+     - 1
+   * - ss_bcs_cold, 12 uA
+     - 2
+     - 6
+     - 0.638
+     - 0.126
+     - 1
+   * - sf_typ, 8 and 12 uA
+     - 207, 59
+     - 6, 6
+     - 0.200, 0.508
+     - 0.100, 0.102
+     - 1, 1
+   * - fs_typ, 8 and 12 uA
+     - 207, 60
+     - 6, 5
+     - 0.271, 0.335
+     - 0.096, 0.094
+     - 1, 1
+
+Every row of the trim bench (step_mean 31.25 to 31.35 ns, tap_pattern at
+most 0.146 ns, trim_range, trim_lock, false_lock_low_bias and
+false_lock_high_bias) holds in each run that ended, and no case locks
+falsely. The misses of the earlier run (2.2 below) are gone: the search no
+longer ends one code slow at ff_wcs_hot, ff_hot with 10.5 uA or fs_typ with
+8 uA, and tap_pattern holds at ff_hot and ss_cold. Where the line cannot
+reach one period (ff_wcs_hot at 8 uA) the search ends with no lock and
+cal_done stays low.
+
+Within ibias 5 % the codes lie between 36 (ss_bcs_cold, 10.5 uA) and 231
+(ff_wcs_hot, 9.5 uA), against the intended 16 to 239. The issue's aim of
+about 30 to 225 without mismatch is missed at ff_wcs_hot with 9.5 uA by
+6 codes, which leaves 8 codes to code 239 there. The 30 mismatch samples of
+make trim-sigma on the extracted core locked between codes 115 and 119 at
+tt (section 4 of the design review), about one code of spread a sigma; the
+same spread at ff_wcs_hot, where an LSB is a smaller share of the current,
+would end within code 235. That is an estimate from tt; no mismatch samples
+were run at the crossings. The trim is not recentred, and the row stays in
+signoff/pending.
+
+The run at ss_bcs_cold with 9.5 uA stopped at 0.287 us, during the second
+launch at code 128, with 'timestep too small' at node ibias. The same deck,
+run by hand outside signoff with the step limit at 0.2 ns and at 0.3 ns in
+place of 0.25 ns, ended at code 64 with lock_ok 1, tap_error 0.699 and
+0.728 ns, tap_pattern 0.127 ns and step_mean 31.34 ns in both (failure
+notes, section 19). The bench's step limit is unchanged, so the case stays
+in signoff/pending as a bench that stops at that crossing.
+
+2.2 Earlier run, before the present detector, on the schematic
+..............................................................
+
 The trim bench ran once at the four crossings of the trim range and, with
 ibias 5 % either way, at ff_hot and ss_cold, with no mismatch and on the
 schematic (signoff sim, make trim-crossings). The rows false_lock_low_bias
@@ -176,8 +366,8 @@ listed in signoff/pending with these figures.
 
 These trim figures were made with the phase detector that compared tap 8
 with an inverted copy of tap 8, before the change of the failure notes,
-section 16; the trim crossings have not run again with the present
-detector.
+section 16, and on the schematic core; 2.1 above gives the run with the
+present detector on the extracted core.
 
 3 Phase detector
 ----------------

@@ -213,7 +213,9 @@ current circuit.
        1.32 V and 70 C, two sigma from the top of the codes.
      - major
      - Base of 227 units and reference of 95. The crossings lock between
-       codes 27 and 221 with ibias 5 % either way (line bench).
+       codes 27 and 221 with ibias 5 % either way (line bench), and
+       between 36 and 231 in the trim bench on the extracted core, where
+       the aim of 30 to 225 is missed at ff_wcs_hot with 9.5 uA.
      - make trim-crossings: see section 4.
    * - RV6
      - At ff_hot with 8 uA the line lagged 382 ns at code 128, the detector
@@ -230,8 +232,11 @@ current circuit.
        1 and 0.5 ns.
      - major
      - The channel deck takes accuracy = 2 to halve its step limit and
-       both tolerances.
-     - make channel-accuracy at tt: see section 4.
+       both tolerances. Its first run moved the phase error at tt from
+       0.646 to 0.349 ns, all of it from the step limit, so the deck now
+       holds the step to 0.5 ns (failure notes, section 20).
+     - make channel-accuracy at tt on the present deck (0.25 ns and both
+       tolerances halved): 0.252 ns against 0.344 ns; run.
    * - RV8
      - CI took 196 core-minutes before the extracted core, the model, the
        flow or any fault existed.
@@ -244,8 +249,8 @@ current circuit.
        signoff/pending. On the extracted core the CI run at debcaa8 took
        731 core-minutes; the channel deck then took ngspice's charge
        tolerance and a shorter schedule, and its runs fell from 6,910 to
-       8,264 s to about 2,300 to 2,500 s (record of CPU time, section 5).
-       No clean-clone run of that deck is recorded.
+       8,264 s to 2,749 to 3,258 s in the clean-clone CI run of 69b7099,
+       which took 446 core-minutes (record of CPU time, section 5).
    * - RV9
      - vddh through 2 nH and 0.3 ohm rings to 4.26 V at ff and 0 C.
      - major
@@ -272,9 +277,10 @@ current circuit.
        of 10 fC, which the flip-flops keep at reltol 1e-4; ref started
        4 periods before the release; level 0 from code 0 straight to
        code 7.
-     - The record of CPU time, section 5: signoff sim, channel, tt at
-       level 0 and ss_cold at level 4, met; tt and ff_hot at level 4 had
-       not ended when the record was written.
+     - The record of CPU time, section 5: signoff sim, channel, all four
+       runs met (2,251 to 3,463 CPU-seconds); clean-clone CI run of
+       69b7099, 2,749 to 3,258 s a channel run and 446 core-minutes in
+       all, so the aims of 25 minutes and 170 core-minutes stay missed.
    * - RE4
      - The error budget understated its rows.
      - minor
@@ -349,6 +355,13 @@ corner, unless a row says otherwise.
      - false_lock, trim_code
      - 0 everywhere; ff_hot at 8 uA ends with no lock (code 255, the line
        lags 365 ns at code 128), ss_cold at 12 uA locks at code 13
+   * - make trim-crossings, present detector, extracted core, ibias 8,
+       9.5, 10, 10.5 and 12 uA
+     - trim_code, lock_ok, false_lock, tap_pattern_ns
+     - codes 36 to 231 within ibias 5 %; lock_ok 1, false_lock 0 and
+       tap_pattern at most 0.146 ns in every run that ended; ss_bcs_cold
+       at 9.5 uA stopped with 'timestep too small' (failure notes,
+       section 19; the crossings record, section 2)
    * - trim, tt, extracted core (units merged), no mismatch
      - trim_code, step_mean_ns, tap_error_ns, tap_pattern_ns
      - 118, 31.27 ns, 0.19 ns, 0.108 ns
@@ -406,18 +419,44 @@ deviations, against the specification's 2.5 ns and its 1 ns stretch.
      - 0.28 ns
      - 1.41 ns
      - 1.82 ns
-   * - make trim-sigma, tt, extracted core
+   * - make trim-sigma, tt, extracted core, earlier detector
      - rising
      - 0.59 ns
      - 0.21 ns
      - 1.21 ns
      - 1.19 ns
-   * - make trim-sigma, tt, extracted core
+   * - make trim-sigma, tt, extracted core, earlier detector
      - falling
      - 0.90 ns
      - 0.43 ns
      - 2.17 ns
      - 2.48 ns
+   * - make trim-sigma, tt, extracted core, present detector, samples 1
+       to 29
+     - rising
+     - 0.50 ns
+     - 0.19 ns
+     - 1.08 ns
+     - 1.11 ns
+   * - make trim-sigma, tt, extracted core, present detector, samples 1
+       to 29
+     - falling
+     - 0.83 ns
+     - 0.39 ns
+     - 2.00 ns
+     - 2.35 ns
+   * - the same with sample 30 run by hand at a step limit of 0.2 ns
+     - rising
+     - 0.51 ns
+     - 0.21 ns
+     - 1.13 ns
+     - 1.15 ns (tap 7)
+   * - the same with sample 30 run by hand at a step limit of 0.2 ns
+     - falling
+     - 0.81 ns
+     - 0.39 ns
+     - 1.98 ns
+     - 2.32 ns
 
 The rising edges, which time the bridge, meet 2.5 ns at three sigma and miss
 the 1 ns stretch. Tap 8 lags by 0.52 ns on average because the search keeps
@@ -430,6 +469,19 @@ the worst tap between 0.22 and 0.93 ns, about 5 CPU-minutes a sample. The
 falling edges of the extracted core lag further (tap 8 at 0.82 ns on
 average), which times nothing since the carrier is set and reset by rising
 edges.
+
+The earlier rows were made with the detector that compared tap 8 with an
+inverted copy of itself. With the present detector (failure notes,
+section 16) make trim-sigma ran again on the extracted core. Sample 30
+stopped with 'timestep too small' at node ibias at 1.79 us, as the crossing
+of failure notes, section 19 did, so trim_sigma.py, which refuses a
+missing sample, gave no figure for 30. Over samples 1 to 29 the codes lie
+between 116 and 119 and the worst tap of a sample between 0.13 and
+0.88 ns, and tap 8 lags by 0.45 ns on average. Sample 30, run by hand
+outside signoff with the step limit at 0.2 ns, locked at code 119 with a
+worst tap of 0.93 ns; the table gives the 30 samples with it as well.
+Either way the rising edges meet 2.5 ns at three sigma (1.08 and 1.13 ns)
+and miss the 1 ns stretch.
 
 Case R2.2 is overtaken by RV1. The falling tap edges now time nothing, and
 tap_error_ns counts rising edges only. The falling errors are still printed

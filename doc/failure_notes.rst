@@ -318,10 +318,74 @@ the time is the evaluation of the channel's 980 PSP instances, 456 of them
 in skip_gen's kit cells. Two causes could be removed. The charge tolerance
 of 1 fC, which ngspice scales by reltol, held the kit flip-flops to
 1e-19 C where 1e-18 C keeps them (655 s for the slice with ngspice's 10 fC,
-against about 1,000 s). And rst_n is held 16 periods for the bias, while
+against about 1,000 s extrapolated for 1 fC, whose slice had reached
+3.09 us of 3.5 us after about 900 s when it was stopped). And rst_n is held 16 periods for the bias, while
 the line ran from ref through all of them. The deck now keeps the default
 charge tolerance, starts ref 4 periods before the release and takes the
 level 0 run from code 0 straight to code 7. The trapezoidal rule (815 s for
 the slice, 458 s with the default charge tolerance) stopped with 'timestep
 too small' in all four full runs (3.6 to 13.3 us) and is not used. The record of CPU time gives the
 runs and their figures.
+
+18 Start state of the LFSR bench
+--------------------------------
+
+The bench that starts skip_gen in the LFSR's lock-up state set its initial
+levels to a literal 1.2 V at every corner (vdd is 1.08 V at ss_cold and
+1.32 V at ff_hot), and set gate_a in its slave latch only. gate_a is clocked
+by the inverted carrier, which is high at the start, so its slave follows
+its master, whose state was left to the operating point. The bench now
+takes the levels from the corner's vdd and sets gate_a's master as well.
+The figures did not move: the LFSR leaves 0000 after 1 period and levels 0
+and 4 fire 15 and 7 of 15 periods at tt, ss_cold and ff_hot (signoff sim,
+skip_gen_seed, schematic).
+
+19 Trim bench stopped at ss_bcs_cold with 9.5 uA
+------------------------------------------------
+
+At the crossing ss_bcs_cold with ibias 9.5 uA, on the extracted core, the
+trim bench stopped at 0.287 us, during the second launch at code 128, with
+'timestep too small' at node ibias (signoff sim, make trim-crossings). The
+same deck, run by hand outside signoff, stopped at the same time again;
+with the step limit at 0.2 ns or at 0.3 ns in place of 0.25 ns it ran to
+its end and locked at code 64 (lock_ok 1, tap_error 0.699 and 0.728 ns).
+With maxord 2 it stopped at the same time. A run of the same circuit and
+step limit to 0.3 us without the bench's stop points ran through, with
+ibias within 0.02 mV of 432.55 mV and tap 0 rising at 0.287 us, so the
+node itself does not move. Sample 30 of make trim-sigma at tt, on the
+same deck and core, stopped in the same way at 1.79 us; at a step limit of
+0.2 ns, run by hand, it locked at code 119. Two of the 66 trim runs made
+with the present detector on the extracted core stopped so; none of the
+trim runs of CI has. The cause was not found beyond that: the runs suggest that the failure depends on where the steps fall,
+as in sections 6 and 7, and no smaller retry recovers from it. The bench's step limit is not
+changed, because every figure of the trim rows in CI was made with it; the
+cases stay listed in signoff/pending under the crossings and the stretch
+of the tap error.
+
+20 Channel phase error set by the step limit
+--------------------------------------------
+
+make channel-accuracy, the channel at tt and level 4 with the step limit
+and both tolerances halved (0.5 ns, reltol 5e-5, chgtol 5 fC), gave a phase
+error of 0.349 ns, where the deck gave 0.646 ns (extracted core, the same
+figure as in the clean-clone CI run of 69b7099). The review's limit for the
+move is 0.1 ns. signoff sim of the channel with only the step limit at
+0.5 ns gave 0.344 ns, and a run by hand of that netlist with the step limit
+back at 1 ns gave 0.646 ns again, so the step limit alone set the move; the
+tolerances moved it by 0.005 ns.
+The bridge edges at codes 4 and 7 moved by up to 0.30 ns (outp rising at
+code 7 from 0.646 to 0.344 ns, outn falling at code 7 from 0.570 to
+0.288 ns) and those at code 0 by less than 0.01 ns. With 1 ns steps the
+slow ramps of the starved stages are followed in steps too long for their
+edges, as the trim bench found at the same limit (the kit notes give up to
+0.5 ns there).
+
+The deck now holds the step to 0.5 ns. The four runs of the channel rows
+took 1,725 to 2,033 s, against 2,030 s for the 1 ns run of the same netlist
+beside them, and meet every row (0.344, 0.337, 0.458 and 0.179 ns at tt
+level 4, tt level 0, ss_cold and ff_hot; signoff sim, channel).
+make channel-accuracy on the new deck (0.25 ns, reltol 5e-5, chgtol 5 fC)
+gave 0.252 ns at tt, a move of 0.092 ns, within the review's 0.1 ns, in
+3,141 s. The three step limits give 0.646, 0.344 and 0.252 ns, so the
+figure still falls as the step shrinks, and the deck's figures overstate
+the phase error by about 0.1 ns rather than understate it.

@@ -48,32 +48,25 @@ that made it and whether it comes from the schematic or the extracted core.
 The channel configuration simulates the extracted dtc_core (its parallel
 units merged), and the drawn core is also signed off in its own
 configuration (signoff/dtc_core.toml). The figures of the sign-off run of
-CI are in its report, build/signoff. The channel rows below give the CI run
-at debcaa8, before the channel deck's charge tolerance and schedule changed,
-and the runs of the present deck (signoff sim), both on the extracted core.
+CI are in its report, build/signoff. The channel and trim rows below give
+`signoff sim` runs of the present benches and the clean-clone CI run at
+69b7099, all on the extracted core.
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
-| channel_tt, phase error after calibration | at most 2.5 ns | 0.67 ns | tt, level 4 | signoff sim, channel, schematic (1) |
-| channel, phase error after calibration | at most 2.5 ns | 0.35 to 0.84 ns | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
-| channel, phase error after calibration | at most 2.5 ns | 0.38 ns, 0.47 ns, 0.18 ns | tt, ss_cold, ff_hot, level 4 | signoff run in CI at debcaa8, channel, extracted core |
-| cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
-| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, channel, extracted core |
-| fired_fraction | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff run in CI at debcaa8, channel, extracted core |
-| idd_core | at most 300 uA | 148.4 uA | tt, level 0 | signoff run in CI at debcaa8, channel, extracted core |
-| channel, cal_time, no_overlap, skip_still, trim_first | at most 2.5 ns, 32 periods, 0 | 0.65 ns, 25.75 periods, 0 ns, 0, 0 | ss_cold, level 4 | signoff sim, channel, extracted core, present deck |
-| channel, cal_time, fired_fraction, idd_core | at most 2.5 ns, 32 periods, 0.0625, 300 uA | 0.64 ns, 25.75 periods, 0, 148.4 uA | tt, level 0 | signoff sim, channel, extracted core, present deck |
-| cal_time | at most 32 periods | 25.75 periods | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
-| fired_fraction, error against (8 - level)/8 | at most 0.0625 | 0.033 (level 4), 0 (level 0) | tt | signoff sim, channel, schematic (1) |
-| idd_core | at most 300 uA | 146.9 uA | tt, level 0 | signoff sim, channel, schematic (1) |
-| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, schematic (1) |
-| step_mean | 30.94 to 31.56 ns | 31.26 to 31.39 ns | tt, ss_cold, ff_hot, nominal and 8 samples each | signoff run in CI at debcaa8, trim, extracted core |
-| tap_error | at most 2.5 ns | 0.14 to 0.27 ns nominal, 1.13 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core |
-| trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
-| tap_pattern (own) | at most 0.15 ns | 0.108, 0.145, 0.154 ns | tt, ss_cold, ff_hot | signoff run in CI at debcaa8, trim, extracted core, nominal |
+| channel_tt, channel, phase error after calibration | at most 2.5 ns | 0.344 ns, 0.337 ns (level 0), 0.458 ns, 0.179 ns | tt, tt, ss_cold, ff_hot, level 4 unless named | signoff sim, channel, extracted core, step limit 0.5 ns |
+| cal_time, fired_fraction, idd_core | at most 32 periods, 0.0625, 300 uA | 25.75 periods; 0.033 (level 4), 0 (level 0); 148.4 uA (level 0) | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
+| no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
+| channel, phase error with step limit and tolerances halved (review finding RV7) | moves by less than 0.1 ns | 0.252 ns against 0.344 ns | tt, level 4 | make channel-accuracy, extracted core |
+| channel (worst of four runs) | at most 2.5 ns | 0.646 ns | tt, ss_cold, ff_hot | clean-clone CI run at 69b7099, extracted core, step limit 1 ns (failure notes, section 20) |
+| step_mean | 30.94 to 31.56 ns | 31.27, 31.28, 31.26 ns | tt, ss_cold, ff_hot, nominal | signoff sim, trim, extracted core |
+| tap_error | at most 2.5 ns | 0.19, 0.24, 0.13 ns nominal; 1.031 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff sim, trim, extracted core (nominal); clean-clone CI run at 69b7099 (samples) |
+| trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal |
+| tap_pattern (own) | at most 0.15 ns | 0.092, 0.118, 0.143 ns | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal; the same in the clean-clone CI run at 69b7099 |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.22 ns rising, 1.41 ns falling | tt, 30 samples | make trim-sigma, schematic |
-| tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.21 ns rising, 2.17 ns falling | tt, 30 samples | make trim-sigma, extracted core |
-| false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 (no lock at 8 uA at ff_hot) | ff_hot 8 uA, ss_cold 12 uA | signoff sim, trim, schematic |
+| tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.21 ns rising, 2.17 ns falling | tt, 30 samples | make trim-sigma, extracted core, earlier detector |
+| tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.08 ns rising, 2.00 ns falling (1.13 and 1.98 ns with sample 30) | tt, samples 1 to 29 (sample 30 stopped, then run by hand at a 0.2 ns step limit) | make trim-sigma, extracted core, present detector |
+| false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 at each corner (ff_hot at 8 uA ends with no lock and cal_done low; ss_cold at 12 uA locks at code 21) | tt, ss_cold, ff_hot at 8 and 12 uA | signoff sim, trim, extracted core |
 | detector_offset (own) | within 50 ps either way | 12.5, 25.3, 3.1 ps | tt, ss_cold, ff_hot | signoff sim, phase_detector, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
@@ -85,9 +78,6 @@ and the runs of the present deck (signoff sim), both on the extracted core.
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
 
-(1) The channel's four runs of this table were made before its deck ramped
-the supplies from zero (failure notes, sections 12 and 15), with the same
-circuit otherwise and the bias wire loads still in dtc_core's schematic.
 rst_n must be held for about 4 us after the supplies and ibias are applied,
 while the bias source charges the DAC's gates.
 
@@ -97,7 +87,9 @@ match. Its plot is doc/dtc_core_layout.png, made by `make layout-plot`.
 What is not met or not built yet is listed, with its reason, in
 signoff/pending, and the crossings are recorded in doc/crossings.rst.
 
-The waveforms of the channel run at typical are in doc/channel_tt.png.
+The waveforms of a channel run at typical are in doc/channel_tt.png, made by
+make channel-typ at 83c47fe, on the schematic core with an earlier deck; it
+has not been made again from the present deck.
 
 ## 3 Use
 
