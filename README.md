@@ -77,6 +77,7 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
+| logic_setup, logic_hold, logic_route | at least 0 ns, at least 0 ns, 0 | 72.548 ns, 0.119 ns, 0 | slow (setup), fast (hold), 5 % derate | signoff sim, flow, routed cal_ctrl |
 
 rst_n must be held for about 4 us after the supplies and ibias are applied,
 while the bias source charges the DAC's gates.
@@ -104,6 +105,7 @@ measurement scripts and the logic benches, and is the command that CI calls.
     make trim-crossings    # trim bench at the trim-range crossings
     make trim-sigma        # 30 mismatch samples of the trim bench at tt
     make channel-accuracy  # channel at tt, step and tolerances halved
+    make flow              # cal_ctrl through the OpenROAD flow to GDS
 
 The benches are judged by `signoff`, a sign-off command that this project
 needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
@@ -111,7 +113,8 @@ needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
 is not met yet is listed, with its reason, in signoff/pending.
 
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys
-with read_slang, Magic, KLayout and Python 3 with NumPy and pytest
+with read_slang, OpenROAD-flow-scripts ($FLOW_HOME), Magic, KLayout and
+Python 3 with NumPy and pytest
 (matplotlib for the channel plot, KLayout's Python module for the layout
 plot).
 $PDK_ROOT must hold ihp-sg13g2.
