@@ -324,3 +324,34 @@ The halved step costs no measurable time: the 1 ns run took as long as the
 section 5 took longer (2,251 to 3,463 s) with up to six runs at once and
 others on the machine, so the load, and not the step, made the difference
 between the two sections.
+
+7 OpenROAD flow of cal_ctrl
+---------------------------
+
+The flow runs on one thread. The times below are user and system time from
+/usr/bin/time on this machine, with other simulations running beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Run
+     - CPU time
+     - Note
+   * - signoff sim, flow, at 1784e9e (make flow and both re-timing sessions)
+     - 116 s
+     - 111 s of wall time
+   * - make flow within that run
+     - 114 s
+     - detailed routing 54 s, global routing 10 s, clock tree 4 s, every
+       other stage 2 s or less; the remaining 33 s are the flow's own make
+       and Python steps between stages
+   * - make flow, first run, by hand
+     - 129 s
+     - the same settings before the commit
+   * - make flow-drc, KLayout's minimal deck
+     - 7 s
+     - by hand after the run at 1784e9e
+
+The re-timing at both corners takes about 2 s, so the bench costs about two
+CPU-minutes in CI.
