@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# logic_bench.py  cal_ctrl reset test in Icarus, RTL and netlist
+# logic_bench.py  cal_ctrl around the model, and its reset test
 # =============================================================================
 
 import os
@@ -8,8 +8,8 @@ import re
 import subprocess
 import sys
 
-IMAGES = ("build/cal_ctrl/reset_rtl.vvp", "build/cal_ctrl/reset_netlist.vvp")
-FIGURE = "unknown_outputs"
+RESET_IMAGES = ("build/cal_ctrl/reset_rtl.vvp", "build/cal_ctrl/reset_netlist.vvp")
+MODEL_IMAGES = tuple(f"build/cal_ctrl/model_{corner}.vvp" for corner in ("tt", "ss_cold", "ff_hot"))
 
 
 class BenchError(Exception):
@@ -29,19 +29,30 @@ def figure(text, name):
 def run(image):
     if not os.path.exists(image):
         raise BenchError(f"{image} is missing; run make first")
-    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise BenchError(f"{image} exited with {result.returncode}")
     return result.stdout
 
 
+def name_of(image):
+    return os.path.basename(image)[:-4]
+
+
 def main():
-    total = 0
-    for image in IMAGES:
-        count = figure(run(image), FIGURE)
-        print(f"{FIGURE}_{os.path.basename(image)[:-4]} = {count}")
-        total += count
-    print(f"{FIGURE} = {total}")
+    totals = {}
+    for name, images in (("unknown_outputs", RESET_IMAGES), ("failures", MODEL_IMAGES)):
+        totals[name] = 0
+        for image in images:
+            text = run(image)
+            for line in text.splitlines():
+                if line.startswith("FAIL "):
+                    print(f"{name_of(image)}: {line}")
+            count = figure(text, name)
+            print(f"{name}_{name_of(image)} = {count}")
+            totals[name] += count
+    for name, total in totals.items():
+        print(f"{name} = {total}")
 
 
 if __name__ == "__main__":

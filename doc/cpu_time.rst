@@ -325,6 +325,43 @@ section 5 took longer (2,251 to 3,463 s) with up to six runs at once and
 others on the machine, so the load, and not the step, made the difference
 between the two sections.
 
+The clean-clone run of .ci/run at 6d969f2 (CI=true, empty HOME, 8 cores,
+/usr/bin/time) took 43 min 8 s of wall time and 14,897 s of user time
+(248 core-minutes). Its four channel runs took 1,549 to 1,874 s each. The
+table below gives the wall time of each bench's runs in that sign-off,
+summed from the times of their run folders, which stands for their CPU time
+because each run is one ngspice thread; runs with others beside them take
+longer than alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Bench
+     - Runs
+     - Minutes, summed
+   * - channel
+     - 4
+     - 112.0
+   * - trim
+     - 29
+     - 91.2
+   * - fire_path, skip_gen_seed
+     - 3, 3
+     - 10.5, 10.5
+   * - code_change
+     - 3
+     - 5.6
+   * - driver, driver_powerup, bridge
+     - 5, 3, 1
+     - 3.7, 2.1, under 0.1
+   * - fire_path_start, fire_path_stop
+     - 6, 6
+     - 1.8, 3.2
+   * - phase_detector, tap_mux
+     - 3, 3
+     - 2.9, 2.4
+
 7 OpenROAD flow of cal_ctrl
 ---------------------------
 

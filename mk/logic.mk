@@ -10,7 +10,10 @@ LOGIC_BUILD   := build/cal_ctrl
 
 .PHONY: rtl check-logic
 
-rtl: $(LOGIC_BUILD)/cal_ctrl_syn.v $(LOGIC_BUILD)/cal_ctrl_syn.spice $(LOGIC_BUILD)/cal_ctrl.vvp
+MODEL_CORNERS := tt ss_cold ff_hot
+
+rtl: $(LOGIC_BUILD)/cal_ctrl_syn.v $(LOGIC_BUILD)/cal_ctrl_syn.spice $(LOGIC_BUILD)/cal_ctrl.vvp \
+     $(MODEL_CORNERS:%=$(LOGIC_BUILD)/model_%.vvp)
 
 # -----------------------------------------------------------------------------
 # Synthesis
@@ -52,7 +55,13 @@ $(LOGIC_BUILD)/reset_rtl.vvp: rtl/cal_ctrl.sv tb/cal_ctrl_reset_tb.sv
 $(LOGIC_BUILD)/reset_netlist.vvp: $(NETLIST_SOURCES) tb/cal_ctrl_reset_tb.sv
 	$(IVERILOG) -g2012 -s cal_ctrl_reset_tb -o $@ $^
 
-LOGIC_BENCHES := tb_rtl tb_netlist reset_rtl reset_netlist
+# cal_ctrl around the channel model, with each corner's parameters
+$(LOGIC_BUILD)/model_%.vvp: rtl/cal_ctrl.sv model/alpen_beam_model.sv tb/cal_ctrl_model_tb.sv model/corners/%.params
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -s cal_ctrl_model_tb -Pcal_ctrl_model_tb.PARAMETER_FILE='"model/corners/$*.params"' \
+	  -o $@ $(filter %.sv,$^)
+
+LOGIC_BENCHES := tb_rtl tb_netlist reset_rtl reset_netlist $(MODEL_CORNERS:%=model_%)
 
 # Every bench runs even after one fails; the target fails if any did.
 check-logic: $(LOGIC_BENCHES:%=$(LOGIC_BUILD)/%.vvp)

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_logic_bench.py  reading the reset test's log
+# test_logic_bench.py  reading the logic benches' logs
 # =============================================================================
 
 import os
@@ -37,6 +37,15 @@ def test_two_lines_fail():
 
 
 def test_missing_image_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(logic_bench, "IMAGES", (str(tmp_path / "none.vvp"),))
+    monkeypatch.setattr(logic_bench, "RESET_IMAGES", (str(tmp_path / "none.vvp"),))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.main()
+
+
+def test_failed_run_fails(tmp_path, monkeypatch):
+    image = tmp_path / "broken.vvp"
+    image.write_text("not an image\n")
+    monkeypatch.setattr(logic_bench, "RESET_IMAGES", ())
+    monkeypatch.setattr(logic_bench, "MODEL_IMAGES", (str(image),))
     with pytest.raises(logic_bench.BenchError):
         logic_bench.main()
