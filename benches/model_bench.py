@@ -14,7 +14,7 @@ import model_blocks as blocks  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-FIT_CODES       = (64, 192)
+FIT_CODES       = (80, 160)
 REFERENCE_UNITS = 95
 PERIODS         = 240
 LEVELS          = 8
@@ -93,12 +93,25 @@ def fired_error(fired, periods=PERIODS):
 # Parameter file
 # -----------------------------------------------------------------------------
 
-TIMING_NAMES = (
-    "mux_rise_ns", "mux_fall_ns",
-    "a_rise_off_ns", "a_rise_on_ns", "a_fall_off_ns", "a_fall_on_ns",
-    "b_rise_off_ns", "b_rise_on_ns", "b_fall_off_ns", "b_fall_on_ns",
-    "ron_p_ohm", "ron_n_ohm", "node_cap_pf", "driver_charge_nc",
-)
+TIMING_NAMES = {
+    "mux_rise_ns":      "mux_rise_ns",
+    "mux_fall_ns":      "mux_fall_ns",
+    "a_rise_off_ns":    "a_rise_off_ns",
+    "a_rise_on_ns":     "a_rise_on_ns",
+    "a_fall_off_ns":    "a_fall_off_ns",
+    "a_fall_on_ns":     "a_fall_on_ns",
+    "b_rise_off_ns":    "b_rise_off_ns",
+    "b_rise_on_ns":     "b_rise_on_ns",
+    "b_fall_off_ns":    "b_fall_off_ns",
+    "b_fall_on_ns":     "b_fall_on_ns",
+    "ron_p_ohm":        "ron_p_ohm",
+    "ron_n_ohm":        "ron_n_ohm",
+    "driver_charge_nc": "charge_driver_nc",
+}
+
+# Each bridge output node carries the drains of a 1,080 um pMOS and a 300 um
+# nMOS. Their junction and overlap capacitance is estimated, not simulated.
+NODE_CAP_PF = 1.5
 
 
 def corner_parameters(edges, detector, timing, decode):
@@ -111,10 +124,11 @@ def corner_parameters(edges, detector, timing, decode):
         "decide_ns":        detector["decide_ns"],
     }
     parameters.update(fit_edges(edges, FIT_CODES))
-    for name in TIMING_NAMES:
-        if name not in timing:
-            raise BenchError(f"fire path timing has no {name}")
-        parameters[name] = timing[name]
+    for name, source in TIMING_NAMES.items():
+        if source not in timing:
+            raise BenchError(f"fire path timing has no {source}")
+        parameters[name] = timing[source]
+    parameters["node_cap_pf"] = NODE_CAP_PF
     parameters.update(TRANSDUCER)
     if len(decode) != LEVELS or any(len(row) != 15 for row in decode):
         raise BenchError("decode table is not 8 levels of 15 states")
