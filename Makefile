@@ -2,9 +2,10 @@
 # Makefile  build, test and sign-off of alpen-beam
 # =============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/alpen_beam.toml
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CPU_TIME ?= /usr/bin/time -f '%U s user, %S s system'
+CONFIG   := signoff/alpen_beam.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp

@@ -390,3 +390,91 @@ below shows (signoff sim, phase_detector, crossings, schematic).
    * - fs_typ
      - fs, 1.2 V, 27 C
      - offset 7.9 ps, resolution 0.23 ns
+
+4 Trim range
+------------
+
+The trim range of the extracted dtc_core is given by the delay from the
+rising edge of tap 0 to that of tap 8 at both end codes and at codes 16 and
+239, which bound the intended lock codes. The bench trim_range holds the
+core at each code in turn, with ibias at 10 uA, and reads the first launch
+after the operating point at that code, with one kit buffer and 10 fF of
+wire on every tap as in the core's range bench. It ran once at each locked
+corner and at each crossing of the trim range, with no mismatch and the
+step held to 0.5 ns (signoff sim, trim_range, make trim-range). Every run
+simulated the extracted core with its parallel units merged, which is the
+dtc_core of cells.spice in its folder.
+
+The table below gives the tap 8 delay at each code and the lock code at
+10 uA. The lock codes at the locked corners are those of the clean-clone CI
+run of 6d969f2 (signoff run, trim, extracted core), which the nominal trim
+runs of make tap-plot repeat. Those at the crossings come from make
+trim-crossings (2.1 above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Corner or crossing
+     - Code 0 (ns)
+     - Code 16 (ns)
+     - Code 239 (ns)
+     - Code 255 (ns)
+     - Lock code at 10 uA
+   * - tt
+     - 380.8
+     - 354.2
+     - 184.1
+     - 178.6
+     - 118 (CI)
+   * - ss_cold
+     - 320.0
+     - 299.7
+     - 170.7
+     - 166.6
+     - 72 (CI)
+   * - ff_hot
+     - 468.3
+     - 434.4
+     - 216.3
+     - 208.9
+     - 185 (CI)
+   * - ff_wcs_hot
+     - 495.4
+     - 459.4
+     - 229.1
+     - 221.4
+     - 207 (make trim-crossings)
+   * - ss_bcs_cold
+     - 297.8
+     - 278.9
+     - 158.6
+     - 154.8
+     - 49 (make trim-crossings)
+   * - sf_typ
+     - 381.9
+     - 355.1
+     - 183.6
+     - 177.9
+     - 118 (make trim-crossings)
+   * - fs_typ
+     - 380.4
+     - 353.9
+     - 185.1
+     - 179.6
+     - 118 (make trim-crossings)
+
+One period (250 ns) lies between codes 16 and 239 in every case. The
+narrowest margins are 20.9 ns at code 239 at ff_wcs_hot and 28.9 ns at
+code 16 at ss_bcs_cold. Over all seven cases the whole DAC, codes 0 to 255,
+spans tap 8 delays from 154.8 to 495.4 ns. At codes 16 and 239 the delays
+at the locked corners lie within 1.1 ns of the rows range_slow and
+range_fast of the core's own configuration, which simulates signoff's
+extraction without merging (signoff run, dtc_core).
+
+An earlier run of make trim-range with the step held to 2 ns, as in the
+core's range bench, put the delays at tt 0.42 to 0.63 ns above those of a
+run at 0.25 ns, while 0.5 ns puts them within 0.15 ns (signoff sim,
+trim_range, tt, --at maxstep=0.25n). Each run of make trim-range took 75 to
+89 CPU-seconds (user time of signoff sim under /usr/bin/time, three runs
+at once), and the run at 0.25 ns took 100 CPU-seconds.

@@ -23,3 +23,26 @@ $(CROSSINGS_BUILD)/%.log:
 	$(SIGNOFF) sim $(CROSSINGS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out $(CROSSINGS_BUILD)/$* > $@.part 2>&1
 	mv $@.part $@
+
+# -----------------------------------------------------------------------------
+# Trim range for the datasheet
+# -----------------------------------------------------------------------------
+
+RANGE_BUILD   := build/range
+RANGE_CORNERS := tt ss_cold ff_hot ff_wcs_hot ss_bcs_cold sf_typ fs_typ
+RANGE_LOGS    := $(foreach corner,$(RANGE_CORNERS),$(RANGE_BUILD)/$(corner).log)
+
+.PHONY: trim-range
+
+# one run a corner; make -j3 trim-range runs three at once
+trim-range: $(RANGE_LOGS)
+	@for corner in $(RANGE_CORNERS); do \
+	  echo "---- $$corner, $$(tail -1 $(RANGE_BUILD)/$$corner.log)"; \
+	  grep -E '^delay_code[0-9]+_ns' $(RANGE_BUILD)/$$corner/spec/trim_range/$$corner/run.log \
+	  || exit 1; done
+
+$(RANGE_BUILD)/%.log: benches/trim_range.spice build/extracted/dtc_core_merged.spice
+	mkdir -p $(RANGE_BUILD)
+	$(CPU_TIME) $(SIGNOFF) sim $(CROSSINGS) trim_range --corner $* -j 1 \
+	  --out $(RANGE_BUILD)/$* > $@.part 2>&1
+	mv $@.part $@

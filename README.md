@@ -74,6 +74,7 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | stopped_reset_edges, stopped_reset_overlap, stopped_reset_settle (own) | 0, 0 ns, at most 25 ns | 0, 0 ns, 4.43 to 8.23 ns | tt, ss_cold, ff_hot | signoff sim, fire_path_stop, schematic |
 | code_change_pulse, code_change_runts, code_change_edges (own, one set a corner) | at least 0.11 ns, 0, 0 | 0.264 to 0.586 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, code_change, schematic |
 | range_slow, range_fast (dtc_core) | tap 8 at code 16 at least, at code 239 at most 250 ns | 299.9 to 435.3 ns, 171.8 to 216.7 ns | tt, ss_cold, ff_hot | signoff run, dtc_core, extracted |
+| trim range, tap 8 at codes 0 and 255 (datasheet) | reported | 297.8 to 495.4 ns, 154.8 to 221.4 ns | tt, ss_cold, ff_hot and the four trim-range crossings | make trim-range, extracted core |
 | dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
@@ -92,6 +93,12 @@ The waveforms of a channel run at typical are in doc/channel_tt.png, made by
 make channel-typ at 83c47fe, on the schematic core with an earlier deck; it
 has not been made again from the present deck.
 
+The rising error of each tap after trim, with no mismatch, is plotted in
+doc/tap_error.png by make tap-plot, from one trim run at 10 uA at each of
+tt, ss_cold and ff_hot on the extracted core (signoff sim, trim). Those runs
+locked at codes 118, 72 and 185, with worst rising taps of 0.185, 0.242 and
+0.134 ns.
+
 ## 3 Use
 
 `make` builds the logic (synthesis to kit cells with Yosys and read_slang, and
@@ -104,6 +111,8 @@ measurement scripts and the logic benches, and is the command that CI calls.
     make crossings         # shortest benches at the crossings
     make trim-crossings    # trim bench at the trim-range crossings
     make trim-sigma        # 30 mismatch samples of the trim bench at tt
+    make trim-range        # tap 8 delay at codes 0, 16, 239 and 255
+    make tap-plot          # trim bench at three corners, then doc/tap_error.png
     make channel-accuracy  # channel at tt, step and tolerances halved
     make flow              # cal_ctrl through the OpenROAD flow to GDS
 
@@ -115,6 +124,6 @@ is not met yet is listed, with its reason, in signoff/pending.
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys
 with read_slang, OpenROAD-flow-scripts ($FLOW_HOME), Magic, KLayout and
 Python 3 with NumPy and pytest
-(matplotlib for the channel plot, KLayout's Python module for the layout
+(matplotlib for the channel and tap error plots, KLayout's Python module for the layout
 plot).
 $PDK_ROOT must hold ihp-sg13g2.
