@@ -1,0 +1,452 @@
+.. ===========================================================================
+.. datasheet.rst  alpen-beam transmit channel datasheet
+.. ===========================================================================
+
+alpen-beam transmit channel
+===========================
+
+1 Design
+--------
+
+alpen-beam is one transmit channel of a 2D phased-array ultrasound
+neuromodulation chip on IHP SG13G2. It drives a 4 MHz PZT-5A element through
+a 3.3 V full bridge, at one of eight phases of the carrier, 31.25 ns apart.
+The phases come from a current-starved delay line of a lead stage and eight
+matched stages, whose bias is trimmed at start-up by an 8-bit current DAC so
+that tap 8 lags tap 0 by exactly one carrier period. A bang-bang
+successive-approximation search in cal_ctrl sets the trim from a StrongARM
+phase detector that compares tap 8 with the next edge of tap 0. Pseudo-random
+pulse skipping by a 4-bit LFSR sets the element's pressure and the channel's
+power, and a break-before-make gate driver keeps each bridge leg from
+conducting from supply to ground.
+
+.. code-block:: text
+
+   ref --+--> dtc_core --+--> taps 0..8 --> phase_detector --dec, late--> cal_ctrl <-- rst_n, en
+         |   (trim_dac,  ^                                                 |   |
+         |    delay_line)|                                        trim[7:0]   fire_en, cal_done
+         |               +-------------------------------------------------+   |
+         |           tap_mux <-- phase[2:0]                 skip[2:0] --> skip_gen <-- rst_n
+         |               |                                                 ^   |
+         |               +------------------- carrier ---------------------+   | drive_a, drive_b
+         +--> cal_ctrl (ref_clk)                                               v
+                                                        gate_driver --> hbridge --> outp, outn
+                                                        (1.2 V to 3.3 V)  (3.3 V)   transducer
+
+Each block is a hand-written SPICE subcircuit in cells/, and cal_ctrl is
+synthesisable SystemVerilog in rtl/. The delay line with its trim DAC
+(dtc_core) is drawn and extracted. model/alpen_beam_model.sv is a timed
+real-number model of the whole channel for array simulations (section 10).
+
+2 Pins
+------
+
+The channel subcircuit alpen_beam has the pins in the table below. Logic
+inputs swing from 0 to vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 54
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd
+     - supply
+     - 1.2 V
+     - core supply
+   * - vddh
+     - supply
+     - 3.3 V
+     - level-shifter outputs, gate drivers and bridge
+   * - vss
+     - ground
+     -
+     - common ground and substrate
+   * - ref
+     - input
+     - vdd
+     - 4 MHz carrier-rate clock, 50 % duty
+   * - ibias
+     - input
+     -
+     - 10 uA bias current into the pin, within 5 %
+   * - rst_n
+     - input
+     - vdd
+     - asynchronous reset, low active; calibration starts at its release
+   * - en
+     - input
+     - vdd
+     - fire enable, asynchronous
+   * - phase0..2
+     - input
+     - vdd
+     - phase code k, changed only after en has been low for 6 ref periods
+   * - skip0..2
+     - input
+     - vdd
+     - skip level, changed only after en has been low for 6 ref periods
+   * - cal_done
+     - output
+     - vdd
+     - high once the trim search has ended on a checked code
+   * - outp, outn
+     - output
+     - vddh
+     - bridge outputs to the transducer
+
+3 Operating conditions
+----------------------
+
+The channel is specified over the conditions in the table below. Every
+figure of section 5 is given at the three corners that combine them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MOS process, resistors and capacitors
+     - tt, typical
+     - ss, worst case
+     - ff, best case
+   * - vdd
+     - 1.2 V
+     - 1.08 V
+     - 1.32 V
+   * - vddh
+     - 3.3 V
+     - 3.0 V
+     - 3.6 V
+   * - Temperature
+     - 27 C
+     - 0 C
+     - 70 C
+
+The transducer is a Butterworth-Van Dyke model resonant at 4 MHz: 10 pF
+clamped capacitance in parallel with 500 ohm, 99.5 uH and 15.9 pF in series.
+rst_n must be held for about 4 us after the supplies and ibias are applied,
+while the bias source charges the DAC's gates.
+
+4 Calibration sequence
+----------------------
+
+Calibration starts when rst_n is released and takes the steps in the table
+below, counted in ref periods. cal_ctrl takes the detector's decision on the
+falling edge of ref, and the next rising edge launches the edge that the next
+decision samples. The code is held from cal_done until the next reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Periods after release
+     - Step
+   * - 0 to 2
+     - reset synchronised; trim at code 128
+   * - 2 to 20
+     - bits 7 down to 0, a bit kept while the line reads slow; bits 6 and 5
+       take three periods, the others two
+   * - 20 to 24
+     - end check: code c - 1 must read slow and c + 2 fast; a rail code or a
+       failed check restarts the search with cal_done low
+   * - 24 to 26
+     - c + 1 read again after two settling periods and kept if it reads
+       slow, so the code is the last slow code
+   * - 27
+     - cal_done rises; the fire path follows en from here
+
+A second sampler takes tap 3 at each tap 0 edge, and a line that lags by
+more than about 1.33 periods counts as slow whatever tap 8 reads, so no bias
+current and no corner can end calibration on a line two periods long. Where
+the trim cannot reach one period, cal_done stays low and the search repeats.
+
+5 Electrical characteristics
+----------------------------
+
+The table below gives each figure with the specification's limit, its
+source (transistor schematic, extracted core or model) and the run that made
+it. "CI 6d969f2" is the sign-off run of the clean-clone CI run at commit
+6d969f2, "CI" alone the sign-off run of the present commit's CI, which
+prints the same rows. The channel benches simulate the extracted dtc_core
+with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 20 14 28
+
+   * - Parameter
+     - Limit
+     - tt / ss_cold / ff_hot
+     - Source
+     - Run
+   * - Phase error after calibration, codes 0, 4 and 7, both bridge edges
+     - 2.5 ns
+     - 0.344 / 0.458 / 0.179 ns
+     - extracted core
+     - CI 6d969f2, channel, level 4
+   * - Calibration time from rst_n release
+     - 32 periods
+     - 25.75 / 25.75 / 25.75 periods
+     - extracted core
+     - CI 6d969f2, channel
+   * - Calibrated mean delay step
+     - 30.94 to 31.56 ns
+     - 31.27 / 31.28 / 31.26 ns
+     - extracted core
+     - CI 6d969f2, trim
+   * - Worst tap error after trim, 8 mismatch samples
+     - 2.5 ns (stretch 1 ns)
+     - 0.881 / 1.031 / 0.787 ns
+     - extracted core
+     - CI 6d969f2, trim
+   * - Worst tap error after trim, three sigma of 30 samples
+     - 2.5 ns (stretch 1 ns)
+     - 1.13 ns rising, 1.98 ns falling (tt)
+     - extracted core
+     - make trim-sigma (design review, section 4)
+   * - Worst tap error at the reset code, 8 samples
+     - reported
+     - 8.41 / 36.9 / 44.2 ns
+     - extracted core
+     - CI 6d969f2, trim
+   * - Tap pattern with no mismatch
+     - 0.15 ns (own)
+     - 0.092 / 0.118 / 0.143 ns
+     - extracted core
+     - CI 6d969f2, trim
+   * - Gate-drive dead time, worst leg and edge
+     - 1 ns
+     - 2.41 / 3.34 / 1.78 ns; 1.53 ns at ff and 0 C
+     - schematic
+     - CI 6d969f2, driver
+   * - Differential output swing over vddh
+     - 1.9
+     - 2.010 / 2.005 / 2.012
+     - schematic
+     - CI 6d969f2, driver
+   * - Time that both devices of a leg conduct
+     - 0 ns
+     - 0 / 0 / 0 ns
+     - extracted core
+     - CI 6d969f2, channel
+   * - Fired fraction against (8 - level)/8, one LFSR cycle
+     - 1/16
+     - 0 (level 0), 0.033 (level 4), tt
+     - extracted core
+     - CI 6d969f2, channel
+   * - Fired fraction against (8 - level)/8, 240 periods, worst level
+     - 1/16
+     - MODEL_FIRED
+     - model
+     - CI, model
+   * - Model against the extracted line, worst tap
+     - 1 ns
+     - MODEL_TAPS
+     - model and extracted core
+     - CI, model
+   * - 1.2 V current, skip level 0
+     - 300 uA
+     - 148.4 uA (tt)
+     - extracted core
+     - CI 6d969f2, channel
+   * - Bridge switch on-resistance at ss, 70 C, 3.0 V
+     - 8 ohm (own)
+     - 6.63 ohm
+     - schematic
+     - CI 6d969f2, bridge
+
+The model's figures are those of its bench in the CI run (section 10). A
+three-sigma figure counts the rising edges of taps 1 to 8, which alone time
+the bridge; the falling edges are given for information.
+
+6 Trim range
+------------
+
+The table below gives the delay from tap 0 to tap 8 of the extracted
+dtc_core at the ends of the trim range and at codes 16 and 239, which must
+straddle one carrier period (250 ns), with the code that the trim found at
+10 uA. The delays come from make trim-range, the codes from the trim runs of
+CI 6d969f2 (locked corners) and make trim-crossings (crossings, crossings
+record, section 2.1). Within ibias 5 % the codes run from 36 to 231.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner or crossing
+     - Code 0
+     - Code 16
+     - Code 239
+     - Code 255
+     - Lock code
+     - Margin
+   * - tt
+     - 380.8 ns
+     - 354.2 ns
+     - 184.1 ns
+     - 178.6 ns
+     - 118
+     -
+   * - ss_cold
+     - 320.0 ns
+     - 299.7 ns
+     - 170.7 ns
+     - 166.6 ns
+     - 72
+     -
+   * - ff_hot
+     - 468.3 ns
+     - 434.4 ns
+     - 216.3 ns
+     - 208.9 ns
+     - 185
+     -
+   * - ff_wcs_hot (ff, wcs, 1.32 V, 70 C)
+     - 495.4 ns
+     - 459.4 ns
+     - 229.1 ns
+     - 221.4 ns
+     - 207
+     - 20.9 ns at code 239
+   * - ss_bcs_cold (ss, bcs, 1.08 V, 0 C)
+     - 297.8 ns
+     - 278.9 ns
+     - 158.6 ns
+     - 154.8 ns
+     - 49
+     - 28.9 ns at code 16
+   * - sf_typ
+     - 381.9 ns
+     - 355.1 ns
+     - 183.6 ns
+     - 177.9 ns
+     - 118
+     -
+   * - fs_typ
+     - 380.4 ns
+     - 353.9 ns
+     - 185.1 ns
+     - 179.6 ns
+     - 118
+     -
+
+The rising error of each tap after trim, with no mismatch, is plotted in
+doc/tap_error.png (make tap-plot, signoff sim of the trim bench at each
+corner, extracted core).
+
+.. image:: tap_error.png
+
+7 Area
+------
+
+The drawn dtc_core measures 919 by 111 um (101,690 um2, signoff run of
+signoff/dtc_core.toml), with zero DRC errors and an LVS match. Its plot is
+doc/dtc_core_layout.png (make layout-plot). cal_ctrl, placed and routed by
+the stock OpenROAD flow, has a core of 7,804 um2 at 45 % utilisation (make
+flow, cal_ctrl layout record). The other blocks are not drawn. The table
+below estimates them from their device areas with a factor of two for
+wiring and guard rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Block
+     - Area
+     - Basis
+   * - dtc_core
+     - 101,690 um2
+     - drawn
+   * - cal_ctrl
+     - 7,804 um2
+     - placed and routed
+   * - hbridge
+     - about 6,000 um2
+     - estimate: 2,760 um of thick-oxide gate width at 0.4 and 0.45 um
+   * - gate_driver
+     - about 2,000 um2
+     - estimate: five MIM capacitors and the last driver stages
+   * - skip_gen, tap_mux, phase_detector
+     - about 3,000 um2
+     - estimate: about 50 kit cells and the detector's latches
+   * - channel
+     - about 120,000 um2
+     - sum
+
+The array's half-wavelength pitch at 4 MHz is about 190 um, or 36,100 um2
+an element. The channel as drawn is about 3.3 times that area, and the
+drawn core alone 2.8 times, so it does not fit under its element. Most of
+the core is the DAC's unit array of 18 um long devices, sized for 1.3 %
+threshold matching each. A channel that fits its pitch needs a smaller trim
+DAC (shorter units with a calibrated range instead of matched ones), or the
+DACs and lines of several elements placed at the array's edge.
+
+8 Supply current and power
+--------------------------
+
+The 1.2 V current at tt and skip level 0 is 148.4 uA (CI 6d969f2, channel,
+extracted core), against the specification's 300 uA.
+
+POWER_SECTION
+
+9 Supply requirement
+--------------------
+
+SUPPLY_SECTION
+
+10 Model for array simulations
+------------------------------
+
+model/alpen_beam_model.sv is a timed real-number model of the channel with
+its pins (ref is called ref_clk, and ibias is a real input in uA). It runs
+the RTL of cal_ctrl, so calibration, the end check and the fire gating are
+the circuit's own. The other blocks follow their equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block
+     - Model
+   * - trim_dac
+     - trim current ibias (227 + code) / 95, settling to a new code with a
+       time constant of 30 ns
+   * - delay_line
+     - each edge of each stage delayed by its own fixed part plus its ramp
+       charge over the trim current, at the bias when the edge enters it
+   * - phase_detector
+     - tap 8 and tap 3 taken at each tap 0 edge moved by the detector's
+       flip point, decided after its decision time
+   * - tap_mux, skip_gen
+     - carrier latch set by tap k and reset by tap k + 4 after their
+       delays; LFSR, synchronisers and gate registers as in the circuit;
+       the fire decision of each level and LFSR state from a table
+   * - gate_driver
+     - each device of each leg turned off and on after its delay from the
+       carrier edge, for each leg and edge
+   * - hbridge, transducer
+     - each switch as its on-resistance, body diodes at the rails, and the
+       Butterworth-Van Dyke transducer integrated by backward Euler, so
+       that its ring-down carries into the next period
+
+The parameters of each corner are in model/corners/CORNER.params, written by
+the model bench from its own transistor runs at that corner: the extracted
+dtc_core at codes 80 and 160 (each tap's fixed part and ramp charge), the
+phase detector's flip point, the fire path from the tap multiplexer to the
+transducer (delays, dead times, on-resistances and the driver's charge),
+and skip_gen's decode gates in all 15 LFSR states at all eight levels. The
+bias time constant and the bridge nodes' capacitance (1.5 pF) are estimates
+and are not simulated by the bench. `make model-parameters` runs the bench
+at the three corners and copies the files.
+
+An array simulation instantiates alpen_beam_model once per element, with
+PARAMETER_FILE naming the corner's file and STEP_NS the step of the bridge
+integration (0.25 ns by default; 1 ns serves for logic). outp and outn are
+real voltages, and vddh_charge_nc counts the charge drawn from vddh. A run of
+2,000 periods of one channel takes about 20 s in Icarus at 0.25 ns.
