@@ -2,6 +2,24 @@
 * skip_gen.spice  LFSR pulse skipping and per-period gate registers
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* Skip decode
+* ----------------------------------------------------------------------------
+
+* A period fires when s3 s2 s1 plus the level does not carry out of three
+* bits. Over the 15 states that fires 15 - 2 level periods, so the fired
+* fraction falls linearly with level and lies within 0.059 of (8 - level)/8.
+* A subcircuit of its own, so that the model's block runs read its table.
+.subckt skip_decode s1 s2 s3 skip0 skip1 skip2 fire_c fire vdd vss
+Xcarry1         carry1    s1 skip0                       vdd vss  sg13g2_and2_1
+Xgenerate2_n    generate2_n   s2 skip1                   vdd vss  sg13g2_nand2_1
+Xpropagate2_n   propagate2_n  s2 skip1 carry1            vdd vss  sg13g2_o21ai_1
+Xcarry2         carry2    generate2_n propagate2_n       vdd vss  sg13g2_nand2_1
+Xgenerate3_n    generate3_n   s3 skip2                   vdd vss  sg13g2_nand2_1
+Xpropagate3_n   propagate3_n  s3 skip2 carry2            vdd vss  sg13g2_o21ai_1
+Xfire           fire      generate3_n propagate3_n fire_c  vdd vss  sg13g2_and3_1
+.ends skip_decode
+
 .subckt skip_gen carrier fire_en rst_n skip0 skip1 skip2 drive_a drive_b vdd vss
 
 * ----------------------------------------------------------------------------
@@ -50,16 +68,7 @@ Xlfsr3          s3        s3_n        clk  next3        reset_c_n  vdd vss  sg13
 * Skip decode
 * ----------------------------------------------------------------------------
 
-* A period fires when s3 s2 s1 plus the level does not carry out of three
-* bits. Over the 15 states that fires 15 - 2 level periods, so the fired
-* fraction falls linearly with level and lies within 0.059 of (8 - level)/8.
-Xcarry1         carry1    s1 skip0                       vdd vss  sg13g2_and2_1
-Xgenerate2_n    generate2_n   s2 skip1                   vdd vss  sg13g2_nand2_1
-Xpropagate2_n   propagate2_n  s2 skip1 carry1            vdd vss  sg13g2_o21ai_1
-Xcarry2         carry2    generate2_n propagate2_n       vdd vss  sg13g2_nand2_1
-Xgenerate3_n    generate3_n   s3 skip2                   vdd vss  sg13g2_nand2_1
-Xpropagate3_n   propagate3_n  s3 skip2 carry2            vdd vss  sg13g2_o21ai_1
-Xfire           fire      generate3_n propagate3_n fire_c  vdd vss  sg13g2_and3_1
+Xdecode         s1 s2 s3 skip0 skip1 skip2 fire_c fire   vdd vss  skip_decode
 
 * ----------------------------------------------------------------------------
 * Gate registers and drives

@@ -73,6 +73,24 @@ with the bench named.
      - about 4.3 min
      - step limit 0.5 ns, 260 s at tt, 239 s at ff_hot. A step limit of
        0.25 ns moved the pulse after code 4 to 7 by 8 ps at tt.
+   * - model block runs, line_edges at codes 80 and 160
+     - about 2.5 min
+     - 135 s at tt, 174 s at ss_cold, 146 s at ff_hot (three runs at once,
+       scratch configuration of the model bench). Each code takes a coarse
+       run over five launches and a fine run at a step limit of 0.25 ns over
+       launches 6 and 7. From the operating point alone the bias lines need
+       about five launches at the fine step, 70 to 75 s a code.
+   * - model block runs, detector_flip, seven runs of five copies
+     - about 32 s
+     - 32 s at tt, 36 s at ss_cold, 30 s at ff_hot
+   * - model block runs, fire_path_timing, 9 periods
+     - about 50 s
+     - step limit 0.5 ns, 48 s at tt, 58 s at ss_cold, 49 s at ff_hot. A
+       step limit of 0.1 ns over 12 periods took 157 s at tt and moved no
+       delay by more than 2 ps.
+   * - model block runs, decode_table, 120 steps
+     - about 12 s
+     - 10 s at tt, 12 s at ss_cold, 13 s at ff_hot
 
 2 The channel against its aim
 -----------------------------
