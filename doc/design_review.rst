@@ -41,7 +41,9 @@ in signoff/pending.
        restarts the search with cal_done low.
      - Self-checking Icarus bench with dec forced low, forced high and
        alternating, and ref stretched in each launch, on RTL and netlist: run,
-       0 failures. The model's line delay beyond the range: not built.
+       0 failures. The same cases in cal_ctrl's bench around the channel
+       model with each corner's parameters (logic bench), with the line
+       beyond the range at both ends and beyond 1.5 periods: run in CI.
    * - DR3
      - The trim-range crossings were taken the wrong way round, and the
        bench's 1 Mohm beside ibias was left out.
@@ -81,7 +83,9 @@ in signoff/pending.
        been low for 6 periods, from ideal taps through tap_mux, skip_gen,
        gate_driver and the bridge (code_change): run at tt, ss_cold and
        ff_hot, shortest carrier pulse 0.26 ns and 0 gate edges, see
-       section 4. The channel or model case: not built.
+       section 4. Phase and skip codes changed with en low in the channel
+       model (logic bench): run; its carrier latch is ideal and cannot
+       show a runt. The channel case: not built.
    * - DR7
      - The dead-time floor was set at ff_hot, though the thick-oxide chain is
        fastest at 0 C.
@@ -226,7 +230,9 @@ current circuit.
        check needs dec itself low (failure note 9).
      - Rows false_lock_low_bias (ff_hot, 8 uA) and false_lock_high_bias
        (ss_cold, 12 uA) on the trim bench; logic bench cases of a line at
-       1.32 and 1.56 periods at code 128; run, 0 failures.
+       1.32 and 1.56 periods at code 128; run, 0 failures. Calibration of
+       the channel model over ibias from 8 to 12 uA at the three corners
+       (make model-bias, datasheet, section 8): run.
    * - RV7
      - The channel's phase error moved by 0.4 ns between step limits of
        1 and 0.5 ns.

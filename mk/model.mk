@@ -2,17 +2,18 @@
 # model.mk  channel model parameters and records
 # =============================================================================
 
-MODEL_SIM     := build/signoff/alpen_beam.sim.model/spec/model
+MODEL_SIM     := build/model_sim
 MODEL_SOURCES := rtl/cal_ctrl.sv model/alpen_beam_model.sv
 
-.PHONY: model-parameters model-power model-bias
+.PHONY: model-parameters model-power model-bias $(MODEL_CORNERS:%=model-parameters-%)
 
-# Each corner's block runs write the parameters that the logic bench reads.
-model-parameters: all
-	for corner in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
-	  cp $(MODEL_SIM)/$$corner/model.params model/corners/$$corner.params; \
-	done
+# Each corner's block runs write the parameters that the logic bench reads;
+# make -j3 runs the three corners at once.
+model-parameters: $(MODEL_CORNERS:%=model-parameters-%)
+
+$(MODEL_CORNERS:%=model-parameters-%): model-parameters-%: all
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(MODEL_SIM)/$*
+	cp $(MODEL_SIM)/$*/spec/model/$*/model.params model/corners/$*.params
 
 # charge per period over the eight skip levels, 240 periods each
 model-power: all
