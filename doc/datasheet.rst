@@ -166,6 +166,45 @@ more than about 1.33 periods counts as slow whatever tap 8 reads, so no bias
 current and no corner can end calibration on a line two periods long. Where
 the trim cannot reach one period, cal_done stays low and the search repeats.
 
+The channel model calibrated itself at ibias from 8 to 12 uA in steps of
+0.25 uA at each corner (make model-bias), with the results in the table
+below. No case ended on a false lock. At ff_hot below 8.75 uA the trim
+cannot reach one period even at code 255, and cal_done stays low. Every
+calibration that ended took 25.46 periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 8 uA
+     - 9 uA
+     - 9.5 uA
+     - 10.5 uA
+     - 11 uA
+     - 12 uA
+   * - tt
+     - 204
+     - 156
+     - 136
+     - 101
+     - 86
+     - 60
+   * - ss_cold
+     - 146
+     - 105
+     - 87
+     - 57
+     - 44
+     - 22
+   * - ff_hot
+     - no lock
+     - 229
+     - 205
+     - 164
+     - 146
+     - 115
+
 5 Electrical characteristics
 ----------------------------
 
@@ -242,14 +281,14 @@ with the other blocks as schematics.
      - CI 6d969f2, channel
    * - Fired fraction against (8 - level)/8, 240 periods, worst level
      - 1/16
-     - MODEL_FIRED
+     - 0.058 / 0.058 / 0.058 (level 7)
      - model
-     - CI, model
+     - signoff sim, model (make model-parameters)
    * - Model against the extracted line, worst tap
      - 1 ns
-     - MODEL_TAPS
+     - 0.572 / 0.133 / 0.643 ns
      - model and extracted core
-     - CI, model
+     - signoff sim, model (make model-parameters)
    * - 1.2 V current, skip level 0
      - 300 uA
      - 148.4 uA (tt)
@@ -261,8 +300,8 @@ with the other blocks as schematics.
      - schematic
      - CI 6d969f2, bridge
 
-The model's figures are those of its bench in the CI run (section 10). A
-three-sigma figure counts the rising edges of taps 1 to 8, which alone time
+The model's figures come from its bench at each corner (section 10), which
+CI runs too. A three-sigma figure counts the rising edges of taps 1 to 8, which alone time
 the bridge; the falling edges are given for information.
 
 6 Trim range

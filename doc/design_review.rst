@@ -232,7 +232,7 @@ current circuit.
        (ss_cold, 12 uA) on the trim bench; logic bench cases of a line at
        1.32 and 1.56 periods at code 128; run, 0 failures. Calibration of
        the channel model over ibias from 8 to 12 uA at the three corners
-       (make model-bias, datasheet, section 8): run.
+       (make model-bias, datasheet, section 4): run.
    * - RV7
      - The channel's phase error moved by 0.4 ns between step limits of
        1 and 0.5 ns.

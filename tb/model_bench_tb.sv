@@ -77,6 +77,10 @@ module model_bench_tb;
     // Run
     // ------------------------------------------------------------------------
 
+    real done_at = -1.0;
+
+    always @(posedge cal_done) done_at = $realtime;
+
     real release_time, charge_start, launch_time;
     int  fired_start;
 
@@ -86,12 +90,14 @@ module model_bench_tb;
         #10 rst_n = 1'b1;
         release_time = $realtime;
 
-        wait (cal_done === 1'b1 || $realtime - release_time > 64 * PERIOD);
+        // $realtime alone wakes no wait, so the limit is counted in periods
+        for (int period = 0; period < 64 && cal_done !== 1'b1; period++)
+            @(posedge ref_clk);
         if (cal_done !== 1'b1) begin
             $display("cal_done = 0");
             $fatal(1, "model_bench_tb: no cal_done within 64 periods");
         end
-        $display("cal_periods = %0.2f", ($realtime - release_time) / PERIOD);
+        $display("cal_periods = %0.2f", (done_at - release_time) / PERIOD);
         #1 $display("lock_code = %0d", u_model.trim);
 
         repeat (4) @(posedge ref_clk);

@@ -45,6 +45,10 @@ module model_bias_tb;
     // Sweep
     // ------------------------------------------------------------------------
 
+    real done_at = -1.0;
+
+    always @(posedge cal_done) done_at = $realtime;
+
     real release_time;
     int  false_locks = 0;
 
@@ -57,11 +61,13 @@ module model_bias_tb;
             repeat (4) @(posedge ref_clk);
             #10 rst_n = 1'b1;
             release_time = $realtime;
-            wait (cal_done === 1'b1 || $realtime - release_time > 100 * PERIOD);
+                // $realtime alone wakes no wait, so the limit is counted in periods
+            for (int period = 0; period < 100 && cal_done !== 1'b1; period++)
+                @(posedge ref_clk);
             #1;
             if (cal_done === 1'b1) begin
                 $display("%8.2f %8d %8.2f %12.3f %12.3f %12.3f", ibias_ua, u_model.trim,
-                         ($realtime - release_time) / PERIOD, line_delay(u_model.trim, ibias_ua),
+                         (done_at - release_time) / PERIOD, line_delay(u_model.trim, ibias_ua),
                          line_delay(0, ibias_ua), line_delay(255, ibias_ua));
                 if (line_delay(u_model.trim, ibias_ua) > 1.5 * PERIOD) false_locks++;
             end else begin
