@@ -1,0 +1,129 @@
+.. ===========================================================================
+.. power.rst  vddh charge per period against skip level
+.. ===========================================================================
+
+Power curve
+===========
+
+1 Curve
+-------
+
+The bridge supply charge per carrier period falls with the skip level, but
+not on a straight line. The transducer's motional branch keeps about half its
+amplitude from one period to the next, so a fired period that follows a
+skipped one draws much less than a steady one, and the levels that skip
+often draw less than their fired fraction predicts. The table below gives
+the vddh charge per period at each level, averaged over one whole LFSR cycle
+of 15 periods in steady state, on the schematic at tt (signoff sim, power,
+tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Skip level
+     - Fired periods of 15
+     - Charge per period
+     - From the line
+   * - 0
+     - 15
+     - 1.417 nC
+     - 0.111 nC
+   * - 1
+     - 13
+     - 1.129 nC
+     - 0.022 nC
+   * - 2
+     - 11
+     - 0.862 nC
+     - -0.045 nC
+   * - 3
+     - 9
+     - 0.637 nC
+     - -0.072 nC
+   * - 4
+     - 7
+     - 0.401 nC
+     - -0.108 nC
+   * - 5
+     - 5
+     - 0.262 nC
+     - -0.048 nC
+   * - 6
+     - 3
+     - 0.133 nC
+     - 0.022 nC
+   * - 7
+     - 1
+     - 0.030 nC
+     - 0.118 nC
+
+The least-squares line is 1.306 nC less 0.199 nC a level. Its worst
+residue, at level 7, is 8.33 % of the level-0 charge, against the 5 % of
+the specification's stretch row charge_linearity. The row is an expected
+miss, since review finding DR10 estimated 8.3 % with an ideal drive. A
+decode that spreads the fired periods might lower the residue, and none was
+tried. doc/power.png plots the curve, made by doc/plot_power.py from the log
+of this run.
+
+The bench also prints figures that the timed model can be compared with.
+A steady fired period draws 1.417 nC, and the one fired period of level 7,
+which follows 14 skipped ones, draws 0.434 nC. A fired period that follows
+exactly one skipped period draws 34.4 to 48.1 % less than a steady one,
+depending on the periods before.
+
+2 Bench
+-------
+
+The power bench (benches/power_bench.py) writes one deck for each level and
+runs them one after another. Each deck holds skip_gen, gate_driver and
+hbridge from the netlist that signoff gives, into the Butterworth-Van Dyke
+model of the transducer, with the wire loads of the channel's top level.
+The carrier comes from a source through 50 ohm with 2 ns edges, rst_n is
+released before its first edge, and fire_en and the skip pins are held
+through 1 kohm. Firing starts four periods after the release, from the
+LFSR's seed.
+
+The transducer needs many periods to reach its steady pattern from rest.
+The bench therefore runs each level for a lead-in before the measured cycle,
+long enough that the seven periods before the cycle fire as the cycle's own
+last seven periods do. From rest this is 7 periods at levels 0 to 3, 3 at
+level 4 and 1 at level 5, and none at levels 6 and 7, whose cycle starts
+after at least ten skipped periods. The lead-ins come from the LFSR's
+sequence, and each run checks them against the fired periods that it
+simulated. The charge is that of the vddh source between rising carrier
+edges, and a run that stops, ends early or fires in another pattern ends
+the bench with an error.
+
+3 Settling
+----------
+
+The table below compares the run of section 1 with one that makes eleven
+periods before each cycle agree, four more at the levels that need a
+lead-in, and with one that halves the step limit to 1.25 ns (signoff sim,
+power, tt, with history_periods = 11 and step_ns = 1.25 set by --at, make
+power-settle). Both move the figure by less than 0.01 % of the level-0
+charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Level 0
+     - Level 7
+     - charge_error_pct
+   * - seven periods agreed, step limit 2.5 ns
+     - 1.4174 nC
+     - 0.02976 nC
+     - 8.328 %
+   * - eleven periods agreed
+     - 1.4187 nC
+     - 0.02976 nC
+     - 8.325 %
+   * - step limit 1.25 ns
+     - 1.4166 nC
+     - 0.02974 nC
+     - 8.328 %
+
+The CPU time of these runs is in the record of CPU time, section 1.
