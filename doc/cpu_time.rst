@@ -73,6 +73,24 @@ with the bench named.
      - about 4.3 min
      - step limit 0.5 ns, 260 s at tt, 239 s at ff_hot. A step limit of
        0.25 ns moved the pulse after code 4 to 7 by 8 ps at tt.
+   * - power, eight skip levels, 19 to 26 periods each
+     - about 22 min
+     - gear, reltol 1e-4, step limit 2.5 ns: 1,309 CPU-seconds of ngspice
+       at tt (the bench's own ngspice_cpu_s; signoff sim, power, with two
+       other power runs beside it), from 77 s at level 7 to 222 s at level 0.
+       Skip_gen's kit cells set the cost of every time point, and the bridge
+       edges about 780 time points of a fired period. The run with eleven
+       periods agreed took 1,631 s and the one with a 1.25 ns step limit
+       1,489 s (Power curve, section 3).
+   * - supply, 14 periods
+     - about 41 s
+     - step limit 0.1 ns, as in the driver bench: 41 CPU-seconds at ff_hot
+       with 0 C and 3.3 V (/usr/bin/time on signoff sim, supply). CI runs it
+       at tt and at ff_hot.
+   * - driver at ff_hot with 0 C, the row of fault dead_time_cap
+     - about 48 s
+     - the clean run (/usr/bin/time on signoff sim, driver); the faults
+       check runs it once on the patched copy
 
 2 The channel against its aim
 -----------------------------

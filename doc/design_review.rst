@@ -115,7 +115,8 @@ in signoff/pending.
        residue against the 5 % of a stretch row.
      - minor
      - None that keeps the row.
-     - Power bench over the eight levels: not built.
+     - Power bench over the eight levels at tt: 8.33 % (signoff sim, power),
+       an expected miss of the stretch row (Power curve).
 
 2 Cases of the second review
 ----------------------------
@@ -255,7 +256,9 @@ current circuit.
      - vddh through 2 nH and 0.3 ohm rings to 4.26 V at ff and 0 C.
      - major
      - Local decoupling and a supply requirement in the datasheet.
-     - The supply bench: not built (listed in signoff/pending).
+     - The supply bench at tt and at ff with 0 C from 3.3 V, with 200 pF and
+       1 ohm of shared decoupling per channel: pad within 3.14 to 3.42 V,
+       no overlap (signoff sim, supply; Bridge supply).
    * - RE1
      - A latch that takes the tree outputs as levels waits for the other
        tap's falling edge.

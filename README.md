@@ -77,6 +77,8 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
+| charge_linearity (stretch), vddh charge per period against skip level | residue at most 5 % | 8.33 %, an expected miss (review finding DR10); 1.417 nC a steady period | tt | signoff sim, power, schematic |
+| supply_vddh_min, supply_vddh_max, supply_overlap, supply_swing (own, and _fast) | pad within 3.0 to 3.6 V, 0 ns, at least 1.9 | 3.153 to 3.405 V, 0 ns, 2.063; 3.138 to 3.417 V, 0 ns, 2.072 | tt; ff_hot at 0 C from 3.3 V | signoff sim, supply, schematic, 200 pF and 1 ohm per channel |
 
 rst_n must be held for about 4 us after the supplies and ibias are applied,
 while the bias source charges the DAC's gates.
@@ -86,6 +88,12 @@ signoff run of signoff/dtc_core.toml), with zero DRC errors and an LVS
 match. Its plot is doc/dtc_core_layout.png, made by `make layout-plot`.
 What is not met or not built yet is listed, with its reason, in
 signoff/pending, and the crossings are recorded in doc/crossings.rst.
+
+The power curve at typical is in doc/power.rst and doc/power.png, plotted
+by doc/plot_power.py from the log of signoff sim of the power bench at tt
+(make power-typ runs both). The bridge supply needs shared decoupling on
+vddh and a regulated 3.3 V array supply, which doc/supply.rst gives per
+channel.
 
 The waveforms of a channel run at typical are in doc/channel_tt.png, made by
 make channel-typ at 83c47fe, on the schematic core with an earlier deck; it
@@ -104,6 +112,9 @@ measurement scripts and the logic benches, and is the command that CI calls.
     make trim-crossings    # trim bench at the trim-range crossings
     make trim-sigma        # 30 mismatch samples of the trim bench at tt
     make channel-accuracy  # channel at tt, step and tolerances halved
+    make power-typ         # power bench at tt, then doc/power.png
+    make power-settle      # power bench with a longer lead-in, and a halved step
+    make supply-sweep      # supply bench over decoupling and supply, ff at 0 C
 
 The benches are judged by `signoff`, a sign-off command that this project
 needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
