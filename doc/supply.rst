@@ -19,7 +19,7 @@ package and places shared decoupling on vddh at the die, so that the pad
 stays within the specification's 3.0 to 3.6 V at every channel. The figures
 in the table below are given per channel. An array of N channels on one
 supply needs N times the capacitance, and a package inductance, package
-resistance and ESR of at most a Nth of those in the table.
+resistance and ESR of at most one Nth of those in the table.
 
 .. list-table::
    :header-rows: 1
