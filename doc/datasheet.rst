@@ -432,12 +432,111 @@ DACs and lines of several elements placed at the array's edge.
 The 1.2 V current at tt and skip level 0 is 148.4 uA (CI 6d969f2, channel,
 extracted core), against the specification's 300 uA.
 
-POWER_SECTION
+The vddh charge per carrier period falls with the skip level as the table
+below shows, at tt on transistors (skip_gen, gate_driver, hbridge and the
+transducer; signoff sim, power, schematic) and in the channel model (make
+model-power with the tt parameters). Each figure is the mean over one whole
+LFSR cycle once the transducer's ring-down has reached its steady pattern.
+The model lies within 2 % of the transistors at every level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Level
+     - Fired periods of 15
+     - Transistors
+     - Model
+     - Power at 3.3 V
+   * - 0
+     - 15
+     - 1.417 nC
+     - 1.388 nC
+     - 18.7 mW
+   * - 1
+     - 13
+     - 1.129 nC
+     - 1.108 nC
+     - 14.9 mW
+   * - 2
+     - 11
+     - 0.862 nC
+     - 0.848 nC
+     - 11.4 mW
+   * - 3
+     - 9
+     - 0.637 nC
+     - 0.627 nC
+     - 8.4 mW
+   * - 4
+     - 7
+     - 0.401 nC
+     - 0.396 nC
+     - 5.3 mW
+   * - 5
+     - 5
+     - 0.262 nC
+     - 0.261 nC
+     - 3.5 mW
+   * - 6
+     - 3
+     - 0.133 nC
+     - 0.132 nC
+     - 1.8 mW
+   * - 7
+     - 1
+     - 0.030 nC
+     - 0.030 nC
+     - 0.4 mW
+
+The power column is the transistor charge times 3.3 V and the 4 MHz rate.
+The curve bows below a straight line, because the transducer keeps about
+half its motional amplitude from one period to the next. A fired period
+after one skipped period draws 34 to 48 % less than a steady one, and the one
+fired period of level 7, after 14 skipped ones, draws 0.434 nC. The
+straight-line residue is therefore 8.33 % of the level-0 charge on
+transistors (8.19 % in the model), and the stretch row's 5 % is missed, as
+review finding DR10 expected. The curve is plotted in doc/power.png (make
+power-typ).
+
+.. image:: power.png
+
+At ss_cold and ff_hot, from the corner's own vddh, the model gives 1.257 and
+1.518 nC for a steady fired period (signoff sim, model).
 
 9 Supply requirement
 --------------------
 
-SUPPLY_SECTION
+The bridge draws its vddh charge in edges of about a nanosecond, and the
+channel carries only the capacitance of its own gate driver and bridge on
+vddh. Through a package of 2 nH and 0.3 ohm alone, vddh rings to 4.26 V from
+3.6 V at ff and 0 C. The array must therefore supply vddh as the table below
+requires, per channel. An array of N channels on one supply needs N times
+the capacitance, and at most one Nth of the inductance, resistance and ESR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Requirement per channel
+   * - Array bridge supply ahead of the package
+     - 3.3 V within 0.1 V
+   * - Package inductance
+     - at most 2 nH
+   * - Package resistance
+     - at most 0.3 ohm
+   * - Shared decoupling at the die
+     - at least 200 pF
+   * - ESR of the shared decoupling
+     - at most 1 ohm
+
+With these values the supply bench keeps the pad between 3.153 and 3.405 V at
+tt and between 3.138 and 3.417 V at ff with 0 C, with no time at which both
+devices of a leg conduct and a swing ratio of 2.063 and 2.072 (signoff sim,
+supply, schematic). Over the supply's 0.1 V and an ESR from 0 to 1 ohm the
+pad stays between 3.045 and 3.576 V (make supply-sweep). The bench and its
+sweep are recorded in Bridge supply, sections 2 and 3.
 
 10 Model for array simulations
 ------------------------------

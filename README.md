@@ -58,9 +58,12 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | cal_time, fired_fraction, idd_core | at most 32 periods, 0.0625, 300 uA | 25.75 periods; 0.033 (level 4), 0 (level 0); 148.4 uA (level 0) | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
 | no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
 | channel, phase error with step limit and tolerances halved (review finding RV7) | moves by less than 0.1 ns | 0.252 ns against 0.344 ns | tt, level 4 | make channel-accuracy, extracted core |
-| channel (worst of four runs) | at most 2.5 ns | 0.646 ns | tt, ss_cold, ff_hot | clean-clone CI run at 69b7099, extracted core, step limit 1 ns (failure notes, section 20) |
+| channel, cal_time, step_mean, tap_error (CI) | as above | 0.458 ns worst (ss_cold); 25.75 periods; 31.28 ns; 1.031 ns worst of 24 samples (ss_cold) | tt, ss_cold, ff_hot | clean-clone CI run at 6d969f2, extracted core |
+| fired_model, fired fraction over 240 periods, worst of eight levels | at most 0.0625 | 0.058 (level 7) | tt, ss_cold, ff_hot | signoff sim, model (make model-parameters) |
+| model_taps, model against the extracted line, worst tap | at most 1 ns | 0.572, 0.133, 0.643 ns | tt, ss_cold, ff_hot | signoff sim, model (make model-parameters), extracted core |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | the three corners' model parameters; Icarus | signoff sim, logic |
 | step_mean | 30.94 to 31.56 ns | 31.27, 31.28, 31.26 ns | tt, ss_cold, ff_hot, nominal | signoff sim, trim, extracted core |
-| tap_error | at most 2.5 ns | 0.19, 0.24, 0.13 ns nominal; 1.031 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff sim, trim, extracted core (nominal); clean-clone CI run at 69b7099 (samples) |
+| tap_error | at most 2.5 ns | 0.19, 0.24, 0.13 ns nominal; 1.031 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff sim, trim, extracted core (nominal); clean-clone CI run at 6d969f2 (samples) |
 | trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal |
 | tap_pattern (own) | at most 0.15 ns | 0.092, 0.118, 0.143 ns | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal; the same in the clean-clone CI run at 69b7099 |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.22 ns rising, 1.41 ns falling | tt, 30 samples | make trim-sigma, schematic |
@@ -111,11 +114,14 @@ locked at codes 118, 72 and 185, with worst rising taps of 0.185, 0.242 and
 
 `make` builds the logic (synthesis to kit cells with Yosys and read_slang, and
 the Icarus images) and the drawn core (Magic, then its extraction with the
-parallel units merged). `make check` runs the tests of the project's
-measurement scripts and the logic benches, and is the command that CI calls.
+parallel units merged). Two commands do all that a new user needs, each
+installing the Python packages that it imports:
 
-    make check             # tests
-    make channel-typ       # channel at typical, then doc/channel_tt.png
+    make check             # pytest and NumPy, then the tests and logic benches (CI's command)
+    make channel-typ       # matplotlib; the model at tt, then the channel (about 30 min) and doc/channel_tt.png
+
+The other targets make the records outside CI:
+
     make crossings         # shortest benches at the crossings
     make trim-crossings    # trim bench at the trim-range crossings
     make trim-sigma        # 30 mismatch samples of the trim bench at tt
