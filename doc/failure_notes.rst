@@ -389,3 +389,38 @@ gave 0.252 ns at tt, a move of 0.092 ns, within the review's 0.1 ns, in
 3,141 s. The three step limits give 0.646, 0.344 and 0.252 ns, so the
 figure still falls as the step shrinks, and the deck's figures overstate
 the phase error by about 0.1 ns rather than understate it.
+
+21 Model gate drive moved by an unknown drive
+---------------------------------------------
+
+The first run of the channel model counted one time at which both devices
+of leg A conducted, 160 ns into the run, before rst_n had reached the gate
+registers. gate_a was still unknown, so drive_a went from 0 to unknown at
+the first carrier edge, which the model took as a rising edge: it turned the
+pMOS on while the nMOS followed only later. The model now moves the gate
+drive's devices only on a drive that is known to be 0 or 1, and counts the
+driver's charge only between known levels. Overlaps fell to 0 at every
+corner (signoff sim, model).
+
+22 Model bench waiting on the time alone
+----------------------------------------
+
+make model-bias did not finish at ff_hot. At 8 uA the trim cannot reach one
+period, cal_done never rises, and the bench's wait for cal_done or a time
+limit never woke, because a change of $realtime alone wakes no wait
+statement. The model benches now count their limit in ref periods, and the
+case ends with cal_done low, as the circuit does.
+
+23 Two-code fit of the line beyond its codes
+--------------------------------------------
+
+The model takes each tap's fixed delay and ramp charge from the extracted
+line at two codes. With codes 64 and 192 the line bench refused code 64,
+whose tap edges still moved by 5.6 ps from one launch to the next against
+its 5 ps bound. With codes 80 and 160 the model agrees with the extracted
+line within 0.572, 0.133 and 0.643 ns at tt, ss_cold and ff_hot (signoff
+sim, model). The largest differences are at ff_hot, whose lock code 184
+lies beyond 160, and at tap 0 against ref, since a fixed part and a ramp
+charge over the DAC's nominal current fit the line's delay only near the
+two codes. A third code would cost about 75 CPU-seconds a corner, and was
+not added while the row holds.
