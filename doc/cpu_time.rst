@@ -91,6 +91,14 @@ with the bench named.
    * - model block runs, decode_table, 120 steps
      - about 12 s
      - 10 s at tt, 12 s at ss_cold, 13 s at ff_hot
+   * - model, whole bench
+     - about 5 min
+     - 305 s at tt alone (signoff sim, model, /usr/bin/time); the block runs
+       above, the line again at the lock code (about 75 s) and the model in
+       Icarus over calibration and 8 levels of 240 periods (about 40 s)
+   * - logic, reset tests and cal_ctrl around the model at three corners
+     - about 24 s
+     - python3 benches/logic_bench.py by hand, /usr/bin/time
    * - power, eight skip levels, 19 to 26 periods each
      - about 22 min
      - gear, reltol 1e-4, step limit 2.5 ns: 1,309 CPU-seconds of ngspice
