@@ -233,6 +233,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, blocks.BlockError if hasattr(blocks, "BlockError") else BenchError,
-            OSError, KeyError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+    except (BenchError, blocks.BlockError, OSError, KeyError,
+            subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model_bench: {error}")
