@@ -92,13 +92,15 @@ The drawn dtc_core measures 919 by 111 um (dtc_core.area_um2 = 101,690,
 signoff run of signoff/dtc_core.toml), with zero DRC errors and an LVS
 match. Its plot is doc/dtc_core_layout.png, made by `make layout-plot`.
 What is not met or not built yet is listed, with its reason, in
-signoff/pending, and the crossings are recorded in doc/crossings.rst.
+signoff/pending, and the crossings are recorded in the crossings record
+(Crossings, in doc/). The datasheet (alpen-beam transmit channel, in doc/)
+gives every figure with its run, the trim range, the area and the model.
 
-The power curve at typical is in doc/power.rst and doc/power.png, plotted
-by doc/plot_power.py from the log of signoff sim of the power bench at tt
-(make power-typ runs both). The bridge supply needs shared decoupling on
-vddh and a regulated 3.3 V array supply, which doc/supply.rst gives per
-channel.
+The power curve at typical is in the power curve record (Power curve) and
+doc/power.png, plotted by doc/plot_power.py from the log of signoff sim of
+the power bench at tt (make power-typ runs both). The bridge supply needs
+shared decoupling on vddh and a regulated 3.3 V array supply, which Bridge
+supply, section 1, gives per channel.
 
 The waveforms of a channel run at typical are in doc/channel_tt.png, made by
 make channel-typ at 83c47fe, on the schematic core with an earlier deck; it
