@@ -45,7 +45,7 @@ model-typ: all
 # channel at typical, with its waveform plot
 channel-typ: all build/python-plot.stamp model-typ
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at skip_level=4
-	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt_skip_level_4 \
+	$(PYTHON) doc/plot_channel.py build/signoff/alpen_beam.sim.channel/spec/channel/tt_skip_level_4.0 \
 	  doc/channel_tt.png
 
 # channel at typical with the step limit and tolerances halved, outside CI

@@ -35,7 +35,7 @@ def main(run_folder, picture):
     axes[2].set_ylabel("outp - outn (V)")
     axes[2].set_xlabel("time (us)")
 
-    figure.suptitle("alpen-beam channel at tt, skip level 4 (schematic)", fontsize=10)
+    figure.suptitle("alpen-beam channel at tt, skip level 4 (extracted dtc_core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
 

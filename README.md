@@ -103,8 +103,10 @@ shared decoupling on vddh and a regulated 3.3 V array supply, which Bridge
 supply, section 1, gives per channel.
 
 The waveforms of a channel run at typical are in doc/channel_tt.png, made by
-make channel-typ at 83c47fe, on the schematic core with an earlier deck; it
-has not been made again from the present deck.
+make channel-typ at 09611f3 in a fresh clone with an empty HOME (extracted
+dtc_core, phase error 0.344 ns, idd 148.2 uA). That run's plot step failed
+at first because the run folder is named tt_skip_level_4.0; the Makefile now
+names it so, and the plot was drawn from that run's waveforms.
 
 The rising error of each tap after trim, with no mismatch, is plotted in
 doc/tap_error.png by make tap-plot, from one trim run at 10 uA at each of
