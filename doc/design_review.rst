@@ -49,8 +49,10 @@ in signoff/pending.
        bench's 1 Mohm beside ibias was left out.
      - serious
      - Crossings corrected, range sized with the bench's ibias source.
-     - Trim bench at ff, wcs, 1.32 V, 70 C and at ss, bcs, 1.08 V, 0 C:
-       not run.
+     - Trim bench at ff, wcs, 1.32 V, 70 C and at ss, bcs, 1.08 V, 0 C,
+       with ibias 9.5, 10 and 10.5 uA (make trim-crossings, present
+       detector, extracted core): run, see Crossings, section 2. The run at
+       ss, bcs, 0 C with 9.5 uA stopped the simulator (RC5 below).
    * - DR4
      - With vddh before vdd the cross-coupled shifters pulled the legs up,
        giving gate edges before calibration.
@@ -110,10 +112,11 @@ in signoff/pending.
      - Bits 6 and 5 take three periods, and the bias settles to a quarter LSB
        before each launch.
      - Built into cal_ctrl and the trim bench's schedule. The trim bench
-       prints the bias residual at each launch (bias_residual_lsb): at tt a
-       launch 125 ns after a step of 1 to 3 LSB finds nbias 0.8 to 1.8 LSB
-       from settled, so the aim is not met yet. idd_ua of the channel at tt:
-       run.
+       prints the bias residual at each launch (bias_residual_lsb), and the
+       line bench at fixed codes finds a launch 125 ns after a code step 0.4
+       to 1.1 LSB from settled at tt, ss_cold and ff_hot, so the aim of a
+       quarter LSB is not met (three attempts, section 4). idd_ua of the
+       channel at tt: run.
    * - DR10
      - The transducer's ring-down bows the charge curve to an 8.3 %
        residue against the 5 % of a stretch row.
@@ -565,3 +568,123 @@ gives a set against reset skew of 3.4 and 2.0 ps and a code skew of 2.3 and
 1.9 ps; with mismatch, four samples at tt give at most 20 ps for either
 (each code's multiplexer being a separate sample of mismatch there, the
 code skew is overstated) and 0.03 ns of falling shift.
+
+5 Findings of the review at the completed specification
+--------------------------------------------------------
+
+The channel was reviewed again once every row of the specification was met
+(SIGNOFF PASS on both configurations in the clean-clone CI run at f446b1c).
+The review read the cells, the channel and trim decks, the layout script, the
+model, cal_ctrl and the pending list, and ran the channel under other ref
+duty cycles and edges, ref periods, bias currents and a core supply through a
+package. A second reading checked the plan's drift, tracking, settled-read
+and routing sections against the rest (TR1 to TR7). The table below gives
+each finding with its severity, fix and covering run, and whether that run
+has been made on the current circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and run
+   * - RC1
+     - The clean-clone CI run took 299 core-minutes, about 150 minutes on a
+       2-core machine against CI's 120.
+     - serious
+     - A CPU share for each bench, 195 core-minutes in all with tracking,
+       no single run above 20 CPU-minutes.
+     - @RC1@
+   * - RC2
+     - The trim is set once. On the extracted core at code 128 and tt, tap 8
+       moves 0.26 ns per mV of vdd and 0.11 ns per kelvin, so a 7 mV sag or
+       15 K of warming after calibration takes tap 7 beyond 2.5 ns.
+     - major
+     - A tracking mode that keeps the loop closed after cal_done, and the
+       sensitivities in the datasheet.
+     - Model cases with a supply step and a temperature ramp, a channel
+       record on transistors: not built.
+   * - RC3
+     - The taps leave the drawn core 312 um apart, and no bench puts a wire
+       load on them. Unequal routes would load taps 0 and 8 with about 26 fF
+       and tap 4 with 3 fF, a pattern that the detector cannot see.
+     - major
+     - Equal routes of about 190 um, carried as an equal estimated load of
+       about 28 fF on every tap in the channel and the benches that stand
+       in for it.
+     - tap_pattern, tap_error, step_mean and model_taps with the loads:
+       not built.
+   * - RC4
+     - Records out of date: DR3's crossings were run, DR9 gave an older
+       residue, the pending list gave 248 core-minutes, an observation on
+       the faults check that is not what was seen, and a kit fact that the
+       kit notes now hold.
+     - minor
+     - Each record brought to what was run.
+     - DR3 and DR9 above, signoff/pending and the record of CPU time.
+   * - RC5
+     - The trim bench at ss, bcs, 1.08 V and 0 C with 9.5 uA stopped with
+       'timestep too small' at node ibias at 0.287 us.
+     - minor
+     - One deck setting that carries every crossing.
+     - @RC5@
+   * - RC6
+     - The channel deck stopped with 'timestep too small' at an edge of
+       tap 0 at tt with ref at 40 % duty and 10 ns edges, and with vdd fed
+       through 0.5 ohm and 1 nH with 20 pF of local decoupling.
+     - major
+     - Find whether the circuit or the numerics cause it, mend it, and
+       state the ref duty, edge time and core-supply requirement within
+       which the channel is shown to work.
+     - Make targets for those cases: not built.
+   * - TR1
+     - Every read after a one-LSB step comes from a launch 125 ns after it,
+       when the bias is 0.4 to 1.1 LSB from settled, so a bit 0 read that
+       says fast wrongly is repeated by the re-read of c + 1.
+     - serious
+     - The end check and the re-read read launches 375 ns after their
+       steps, and bit 7 is decided one period earlier after reset.
+     - Logic bench case with the slowest bias settling, the trim bench
+       ending the same way, cal_time on the channel: not built.
+   * - TR2
+     - With dec stuck low after cal_done, tracking would step the code up to
+       254 with cal_done high.
+     - major
+     - In tracking, a late decision or a rail code drops cal_done and
+       restarts the search.
+     - Logic bench cases with dec stuck low and high after cal_done, track
+       high: not built.
+   * - TR3
+     - At the plan's own caps the benches summed to 218.5 core-minutes, and
+       a channel run of 51.5 periods at 0.54 minutes a period is
+       28 minutes.
+     - major
+     - The CPU share of each bench (RC1), tracking checked around the model.
+     - As RC1.
+   * - TR4
+     - With four equal decisions a step, a 12 mV sag of 30 periods moves the
+       code by four or five LSB, and tap 8 is then about 3 ns late for
+       25 periods after the supply returns.
+     - minor
+     - Sixteen equal decisions a step, one LSB in 18 periods.
+     - Model case with a supply step: not built.
+   * - TR5
+     - Unequal tap routes, as RC3.
+     - minor
+     - Equal routes (RC3).
+     - As RC3.
+   * - TR6
+     - Tracking limit-cycles between c and c + 1, a peak error of one LSB,
+       so it does not shrink the peak error of the static search.
+     - minor
+     - Stated in the plan, and the 1 ns stretch row keeps its meaning.
+     - None needed.
+   * - TR7
+     - 2 mV or 5 K after calibration already uses the 0.45 ns of margin
+       left on tap 7.
+     - minor
+     - The drift example restated in the plan.
+     - None needed.
