@@ -1,12 +1,12 @@
 alpen-beam skip generator started from the LFSR lock-up state
 * ============================================================================
-* skip_gen_seed.spice  LFSR escape from 0000 and fired periods, levels 0 and 4
+* skip_gen_seed.spice  LFSR escape from 0000
 * ============================================================================
 
 .param period    = 250n
 .param first     = 20n
 .param edge      = 2n
-.param stop_time = {first + 17.5*period}
+.param stop_time = {first + 2.5*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and stimulus
@@ -18,7 +18,7 @@ Vdd       vdd        0    {vdd}
 Vcarrier  carrier_source  0  pulse(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
 Rcarrier  carrier_source  carrier  50
 
-* fire_en and rst_n held high, skip levels 0 and 4, all through 1 kohm
+* fire_en and rst_n held high, skip level 4, all through 1 kohm
 Vhigh     high_source  0  {vdd}
 Rfire     high_source  fire_en  1k
 Rreset    high_source  rst_n    1k
@@ -26,14 +26,11 @@ Rlevel4   high_source  level4   1k
 Rlevel0   0            level0   1k
 
 * ----------------------------------------------------------------------------
-* Skip generators, each loaded by two level-shifter inputs
+* Skip generator, loaded by two level-shifter inputs
 * ----------------------------------------------------------------------------
 
-Xlevel0  carrier fire_en rst_n level0 level0 level0 drive_a0 drive_b0 vdd 0  skip_gen
 Xlevel4  carrier fire_en rst_n level0 level0 level4 drive_a4 drive_b4 vdd 0  skip_gen
 
-Xload_a0  drive_a0  0  cparasitic  c=5f
-Xload_b0  drive_b0  0  cparasitic  c=5f
 Xload_a4  drive_a4  0  cparasitic  c=5f
 Xload_b4  drive_b4  0  cparasitic  c=5f
 
@@ -49,17 +46,6 @@ Xload_b4  drive_b4  0  cparasitic  c=5f
 * the start, so every flip-flop is set in its slave, and gate_a, clocked by
 * the inverted carrier, in its master as well, since its slave then follows
 * the master. Bit 0 is stored inverted. Levels are the corner's vdd.
-.ic v(xlevel0.xreset_meta.net5)={vdd} v(xlevel0.xreset_meta.net2)=0
-+   v(xlevel0.xreset_sync.net5)={vdd} v(xlevel0.xreset_sync.net2)=0
-+   v(xlevel0.xfire_meta.net5)={vdd}  v(xlevel0.xfire_meta.net2)=0
-+   v(xlevel0.xfire_sync.net5)={vdd}  v(xlevel0.xfire_sync.net2)=0
-+   v(xlevel0.xlfsr0.net5)={vdd}      v(xlevel0.xlfsr0.net2)=0
-+   v(xlevel0.xlfsr1.net5)=0        v(xlevel0.xlfsr1.net2)={vdd}
-+   v(xlevel0.xlfsr2.net5)=0        v(xlevel0.xlfsr2.net2)={vdd}
-+   v(xlevel0.xlfsr3.net5)=0        v(xlevel0.xlfsr3.net2)={vdd}
-+   v(xlevel0.xgate_a.net5)=0       v(xlevel0.xgate_a.net2)={vdd}
-+   v(xlevel0.xgate_a.net4)=0       v(xlevel0.xgate_a.net6)={vdd}
-+   v(xlevel0.xgate_b.net5)=0       v(xlevel0.xgate_b.net2)={vdd}
 .ic v(xlevel4.xreset_meta.net5)={vdd} v(xlevel4.xreset_meta.net2)=0
 +   v(xlevel4.xreset_sync.net5)={vdd} v(xlevel4.xreset_sync.net2)=0
 +   v(xlevel4.xfire_meta.net5)={vdd}  v(xlevel4.xfire_meta.net2)=0
@@ -73,19 +59,21 @@ Xload_b4  drive_b4  0  cparasitic  c=5f
 +   v(xlevel4.xgate_b.net5)=0       v(xlevel4.xgate_b.net2)={vdd}
 
 * ----------------------------------------------------------------------------
-* Run and figures
+* Run and figure
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(carrier) v(drive_a0) v(drive_b0) v(drive_a4) v(drive_b4)
-+     v(xlevel4.s0) v(xlevel4.s1) v(xlevel4.s2) v(xlevel4.s3) v(xlevel4.fire_c)
+.save v(vdd) v(carrier) v(xlevel4.s0)
 * The kit flip-flops keep about 1 fC on their latch nodes, far below the
 * default charge tolerance, and a time step can otherwise flip them.
 .option chgtol=1e-16
 .tran 0.5n {stop_time} 0 1n
 
 * Only bit 0 takes the feedback, so the state leaves 0000 when s0 rises.
-* The decisions taken on falling edges 1 to 15 use one whole LFSR cycle and
-* fire the A halves of periods 2 to 16, each followed by its B half.
+* The run ends half a period after rising edge 3, so an exit on edge 1, 2
+* or 3 is read, and a later one leaves exit_s0 unmeasured and voids the run.
+* The fired counts over a whole LFSR cycle come from the longer deck of
+* make skip-gen-cycle, outside CI; the model bench's decode table judges
+* the fire decision in every state and level.
 .control
 set num_threads=1
 run
@@ -94,28 +82,9 @@ let threshold = v(vdd)[0] / 2
 meas tran rise1   when v(carrier)=$&threshold rise=1
 meas tran rise2   when v(carrier)=$&threshold rise=2
 meas tran exit_s0 when v(xlevel4.s0)=$&threshold rise=1
-let carrier_period = rise2 - rise1
-let half_area      = v(vdd)[0] * carrier_period / 2
-
-let a_from = rise1 + 0.75 * carrier_period
-let a_to   = rise1 + 15.75 * carrier_period
-let b_from = rise1 + 1.25 * carrier_period
-let b_to   = rise1 + 16.25 * carrier_period
-meas tran area_a0 integ v(drive_a0) from=$&a_from to=$&a_to
-meas tran area_a4 integ v(drive_a4) from=$&a_from to=$&a_to
-meas tran area_b0 integ v(drive_b0) from=$&b_from to=$&b_to
-meas tran area_b4 integ v(drive_b4) from=$&b_from to=$&b_to
-
+let carrier_period    = rise2 - rise1
 let lfsr_exit_periods = floor((exit_s0 - rise1) / carrier_period) + 1
-let fired_level0      = floor(area_a0 / half_area + 0.5)
-let fired_level4      = floor(area_a4 / half_area + 0.5)
-let fired_b_level0    = floor(area_b0 / half_area + 0.5)
-let fired_b_level4    = floor(area_b4 / half_area + 0.5)
 echo "lfsr_exit_periods = $&lfsr_exit_periods"
-echo "fired_level0 = $&fired_level0"
-echo "fired_level4 = $&fired_level4"
-echo "fired_b_level0 = $&fired_b_level0"
-echo "fired_b_level4 = $&fired_b_level4"
 .endc
 
 .end
