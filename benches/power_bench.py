@@ -29,15 +29,11 @@ STEP       = 2.5e-9
 # state is within about 0.1 % of its steady charge.
 HISTORY = 7
 
-# rst_n releases the two reset flip-flops, which then pass it on to the two
-# fire_en flip-flops, so four whole periods pass before the first that fires
-SYNC_PERIODS = 4
-
 # a line that only a failed ngspice run prints
 FAILURES = ("timestep too small", "aborted", "error", "fatal")
 
 DECK = string.Template("""\
-alpen-beam power bench, skip level $level
+alpen-beam power bench, skip level $level, LFSR start $start
 .include $header
 .include $netlist
 
@@ -58,8 +54,8 @@ Vcarrier  carrier_source  0  pwl(
 $carrier+ )
 Rcarrier  carrier_source  carrier  50
 
-* rst_n released before the first carrier edge, the rest held, all through 1 kohm
-Vreset    reset_source    0  pwl(0 0 5n 0 10n {vdd})
+* rst_n, fire_en and the skip pins held, all through 1 kohm
+Vreset    reset_source    0  {vdd}
 Rreset    reset_source    rst_n    1k
 Vfire     fire_source     0  {vdd}
 Rfire     fire_source     fire_en  1k
@@ -93,8 +89,32 @@ Xwire_outp     outp     0  cparasitic c=50f
 Xwire_outn     outn     0  cparasitic c=50f
 
 * ----------------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------------
+
+* skip_gen starts as it stands after its synchronised release, between two
+* periods, with the LFSR at the chosen state and gate_a set for a first
+* period that fires, after a rest in which nothing fired. The carrier starts
+* low, so the flip-flops that it clocks hold their slave latches (net5,
+* complement net2), and gate_a, clocked by its complement, holds its master
+* (net4, complement net6). Bit 0 is stored inverted.
+.ic v(xskip.xreset_meta.net5)={vdd}  v(xskip.xreset_meta.net2)=0
+.ic v(xskip.xreset_sync.net5)={vdd}  v(xskip.xreset_sync.net2)=0
+.ic v(xskip.xfire_meta.net5)={vdd}   v(xskip.xfire_meta.net2)=0
+.ic v(xskip.xfire_sync.net5)={vdd}   v(xskip.xfire_sync.net2)=0
+$lfsr
+.ic v(xskip.xgate_a.net4)={vdd}      v(xskip.xgate_a.net6)=0
+.ic v(xskip.xgate_b.net5)=0          v(xskip.xgate_b.net2)={vdd}
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
+
+* The charge tolerance, which ngspice scales by reltol, stays at the
+* project's 1e-18 C, because the kit flip-flops hold about 1 fC and a looser
+* one lets a time step flip them. Only the tolerance of voltages and
+* currents is loosened to reltol 1e-3.
+.option reltol=1e-3 chgtol=1e-15
 
 .control
 set num_threads=1
@@ -158,12 +178,24 @@ def settings():
 
 def stop_time(lead):
     """Through the rising edge that ends the measured cycle, and 10 ns more."""
-    periods = SYNC_PERIODS + lead + power_charge.CYCLE
+    periods = lead + power_charge.CYCLE
     return FIRST_EDGE + periods * PERIOD + 10e-9
 
 
-def lead_for(level, needed):
-    return power_charge.lead_periods(power_charge.lfsr_pattern(level), SYNC_PERIODS, needed)
+def start_for(level, needed):
+    """LFSR start and lead-in periods of the level's run."""
+    return power_charge.shortest_start(level, needed)
+
+
+def lfsr_lines(start):
+    """Initial conditions of the four LFSR flip-flops, bit 0 stored inverted."""
+    lines = []
+    for bit, value in enumerate(power_charge.lfsr_state(start)):
+        stored = 1 - value if bit == 0 else value
+        high, low = ("{vdd}", "0") if stored else ("0", "{vdd}")
+        first = f"v(xskip.xlfsr{bit}.net5)={high}"
+        lines.append(f".ic {first:<33}v(xskip.xlfsr{bit}.net2)={low}")
+    return "\n".join(lines)
 
 
 def carrier_points(stop):
@@ -183,11 +215,13 @@ def carrier_points(stop):
     return "".join(line + "\n" for line in lines)
 
 
-def deck_text(level, header, netlist, lead, step):
+def deck_text(level, header, netlist, start, lead, step):
     if level not in LEVELS:
         raise BenchError(f"skip level {level} is not one of 0 to 7")
+    if not power_charge.lfsr_pattern(level, start=start)[0]:
+        raise BenchError(f"the first period of level {level} from LFSR start {start} does not fire")
     return DECK.substitute(
-        level=level, header=header, netlist=netlist,
+        level=level, start=start, lfsr=lfsr_lines(start), header=header, netlist=netlist,
         carrier=carrier_points(stop_time(lead)),
         bit0=level & 1, bit1=(level >> 1) & 1, bit2=(level >> 2) & 1,
         step=f"{step * 1e9:g}n", stop=f"{stop_time(lead) * 1e9:g}n",
@@ -205,12 +239,12 @@ def failed_line(log):
     return None
 
 
-def simulate(level, lead, config):
+def simulate(level, start, lead, config):
     folder = config["folder"]
     deck = os.path.join(folder, f"power_level_{level}.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text(level, config["header"], config["netlist"],
-                               lead, config["step"]))
+                               start, lead, config["step"]))
 
     # The kit's init file names the kit through PDK, which may name another.
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -283,8 +317,8 @@ def main():
 
     results = {}
     for level in LEVELS:
-        lead = lead_for(level, config["history"])
-        path = simulate(level, lead, config)
+        start, lead = start_for(level, config["history"])
+        path = simulate(level, start, lead, config)
         results[level] = level_figures(path, config["vdd"], lead, config["history"])
     report(results)
 

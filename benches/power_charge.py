@@ -14,15 +14,25 @@ CYCLE = 15
 # Fired pattern of skip_gen
 # -----------------------------------------------------------------------------
 
-def lfsr_pattern(level, cycle=CYCLE):
-    """Fired periods of one LFSR cycle from the seed, as skip_gen decodes them.
+def lfsr_state(step):
+    """State (s0, s1, s2, s3) of x^4 + x^3 + 1 after step clocks from 0001."""
+    if step < 0:
+        raise ValueError(f"step {step} is negative")
+    s0, s1, s2, s3 = 1, 0, 0, 0
+    for _ in range(step):
+        s0, s1, s2, s3 = s3 ^ s2, s0, s1, s2
+    return s0, s1, s2, s3
 
-    x^4 + x^3 + 1 from 0001, and a period fires when s3 s2 s1 plus the level
-    stays below 8.
+
+def lfsr_pattern(level, cycle=CYCLE, start=0):
+    """Fired periods of one LFSR cycle, as skip_gen decodes them.
+
+    The LFSR starts from the state start clocks after the seed 0001, and a
+    period fires when s3 s2 s1 plus the level stays below 8.
     """
     if level not in range(8):
         raise ValueError(f"skip level {level} is not one of 0 to 7")
-    s0, s1, s2, s3 = 1, 0, 0, 0
+    s0, s1, s2, s3 = lfsr_state(start)
     pattern = []
     for _ in range(cycle):
         pattern.append(4 * s3 + 2 * s2 + s1 + level < 8)
@@ -60,6 +70,23 @@ def lead_periods(pattern, idle, needed, cycle=CYCLE):
         if history(planned, idle + lead, cycle) >= needed:
             return lead
     raise WaveformError("no lead-in within two cycles reaches a steady pattern")
+
+
+def shortest_start(level, needed, cycle=CYCLE):
+    """LFSR start and lead-in of the shortest run from rest, and its first period fired.
+
+    Every start gives one whole cycle, so the start whose own pattern reaches
+    the needed history soonest is taken, the earliest of equals.
+    """
+    best = None
+    for start in range(cycle):
+        pattern = lfsr_pattern(level, cycle, start)
+        if not pattern[0]:
+            continue
+        lead = lead_periods(pattern, 0, needed, cycle)
+        if best is None or lead < best[1]:
+            best = (start, lead)
+    return best
 
 
 # -----------------------------------------------------------------------------

@@ -14,10 +14,10 @@ RAMP   = 2e-9
 STEP   = 0.5e-9
 
 
-def fired_schedule(level, periods):
-    """Fired flags of every period of a run, synchronisers first."""
-    pattern = power_charge.lfsr_pattern(level)
-    fired = [False] * power_bench.SYNC_PERIODS
+def fired_schedule(level, periods, start=0):
+    """Fired flags of every period of a run from the LFSR state start."""
+    pattern = power_charge.lfsr_pattern(level, start=start)
+    fired = []
     while len(fired) < periods:
         fired += pattern
     return fired[:periods]
@@ -33,7 +33,7 @@ def square(time, starts, width, level=VDD):
     return wave
 
 
-def run(level, lead, charge, stop=None, fired=None):
+def run(level, lead, charge, stop=None, fired=None, start=0):
     """Columns of a bench run in which each fired period draws charge.
 
     The current flows during the A half only, as a negative source current.
@@ -42,7 +42,7 @@ def run(level, lead, charge, stop=None, fired=None):
     time = np.arange(0.0, stop + STEP / 2, STEP)
     periods = int((stop - FIRST) // PERIOD) + 1
     starts = FIRST - RAMP / 2 + PERIOD * np.arange(periods)
-    fired = fired_schedule(level, periods) if fired is None else fired
+    fired = fired_schedule(level, periods, start) if fired is None else fired
     chosen = [start for start, fire in zip(starts, fired) if fire]
     drive_a = square(time, [start + 1e-9 for start in chosen], PERIOD / 2 - 4e-9)
     current = np.zeros_like(time)

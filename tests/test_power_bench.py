@@ -28,10 +28,10 @@ sys.path[:0] = [{tests!r}, {benches!r}]
 import power_bench, power_signals
 
 deck = open(sys.argv[-1]).read()
-level = int(re.search(r"skip level (\\d)", deck).group(1))
+level, start = map(int, re.search(r"skip level (\\d), LFSR start (\\d+)", deck).groups())
 stop = float(re.search(r"^tran \\S+ (\\S+)n", deck, re.M).group(1)) * 1e-9
 name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)
-lead = round((stop - 10e-9 - power_bench.FIRST_EDGE) / power_bench.PERIOD) - 19
+lead = round((stop - 10e-9 - power_bench.FIRST_EDGE) / power_bench.PERIOD) - 15
 mode = os.environ.get("STAND_IN_MODE", "")
 if mode == "exit":
     sys.exit(1)
@@ -40,7 +40,7 @@ if mode == "timestep":
 if mode == "short":
     stop -= 300e-9
 charge = {charge} * (1 + 0.01 * level * level if mode == "bow" else 1)
-power_signals.write(name, power_signals.run(level, lead, charge, stop=stop))
+power_signals.write(name, power_signals.run(level, lead, charge, stop=stop, start=start))
 """
 
 
@@ -50,7 +50,7 @@ power_signals.write(name, power_signals.run(level, lead, charge, stop=stop))
 
 @pytest.mark.parametrize("level, bits", [(0, "000"), (5, "101"), (6, "011")])
 def test_deck_sets_the_skip_pins_of_its_level(level, bits):
-    text = power_bench.deck_text(level, "header.spice", "cells.spice", 3, 2.5e-9)
+    text = power_bench.deck_text(level, "header.spice", "cells.spice", 0, 3, 2.5e-9)
     for pin, bit in enumerate(bits):
         assert re.search(rf"^Vskip{pin} .*{{{bit}\*vdd}}$", text, re.M)
     assert f"wrdata power_level_{level}.txt" in text
@@ -58,14 +58,42 @@ def test_deck_sets_the_skip_pins_of_its_level(level, bits):
 
 
 def test_deck_runs_through_the_measured_cycle():
-    text = power_bench.deck_text(4, "h", "c", 3, 2.5e-9)
-    stop = 20e-9 + (4 + 3 + 15) * 250e-9 + 10e-9
+    text = power_bench.deck_text(4, "h", "c", 0, 3, 2.5e-9)
+    stop = 20e-9 + (3 + 15) * 250e-9 + 10e-9
     assert f"tran 2.5n {stop * 1e9:g}n 0 2.5n" in text
 
 
 def test_deck_of_a_ninth_level_fails():
     with pytest.raises(power_bench.BenchError):
-        power_bench.deck_text(8, "h", "c", 0, 2.5e-9)
+        power_bench.deck_text(8, "h", "c", 0, 0, 2.5e-9)
+
+
+def lfsr_start_state(text):
+    """LFSR state that a deck sets, bit 0 read back through its inversion."""
+    bits = []
+    for bit in range(4):
+        found = re.search(rf"^\.ic v\(xskip\.xlfsr{bit}\.net5\)=(\S+)\s+"
+                          rf"v\(xskip\.xlfsr{bit}\.net2\)=(\S+)$", text, re.M)
+        assert found, f"no start state of bit {bit}"
+        stored = {("{vdd}", "0"): 1, ("0", "{vdd}"): 0}[found.groups()]
+        bits.append(1 - stored if bit == 0 else stored)
+    return tuple(bits)
+
+
+@pytest.mark.parametrize("start, state", [(0, (1, 0, 0, 0)), (13, (0, 0, 1, 1)),
+                                          (3, (1, 0, 0, 1))])
+def test_deck_starts_the_lfsr_at_its_state(start, state):
+    text = power_bench.deck_text(1, "h", "c", start, 5, 2.5e-9)
+    assert lfsr_start_state(text) == state
+    assert re.search(r"^Vreset\s+reset_source\s+0\s+\{vdd\}$", text, re.M)
+    assert ".ic v(xskip.xgate_a.net4)={vdd}" in text
+    assert ".ic v(xskip.xgate_b.net5)=0" in text
+
+
+def test_deck_from_a_start_that_skips_fails():
+    # level 7 fires only from the seed; from state 1 its first period skips
+    with pytest.raises(power_bench.BenchError):
+        power_bench.deck_text(7, "h", "c", 1, 0, 2.5e-9)
 
 
 def test_failed_lines_are_found():
@@ -80,9 +108,9 @@ def test_failed_lines_are_found():
 
 @pytest.mark.parametrize("level", [1, 5])
 def test_level_figures_of_a_known_run(tmp_path, level):
-    lead = power_bench.lead_for(level, power_bench.HISTORY)
+    start, lead = power_bench.start_for(level, power_bench.HISTORY)
     path = tmp_path / "run.txt"
-    power_signals.write(path, power_signals.run(level, lead, CHARGE))
+    power_signals.write(path, power_signals.run(level, lead, CHARGE, start=start))
     figures = power_bench.level_figures(str(path), 1.2, lead, power_bench.HISTORY)
     assert figures["fired"] == 15 - 2 * level
     assert figures["mean"] == pytest.approx(CHARGE * (15 - 2 * level) / 15, rel=1e-6)

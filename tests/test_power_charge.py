@@ -36,6 +36,41 @@ def test_pattern_rejects_a_ninth_level():
         power_charge.lfsr_pattern(8)
 
 
+def test_states_of_the_lfsr_from_the_seed():
+    assert power_charge.lfsr_state(0) == (1, 0, 0, 0)
+    assert power_charge.lfsr_state(1) == (0, 1, 0, 0)
+    assert power_charge.lfsr_state(3) == (1, 0, 0, 1)
+    assert power_charge.lfsr_state(14) == (0, 0, 0, 1)
+    assert power_charge.lfsr_state(15) == (1, 0, 0, 0)
+    assert len({power_charge.lfsr_state(step) for step in range(15)}) == 15
+    with pytest.raises(ValueError):
+        power_charge.lfsr_state(-1)
+
+
+def test_pattern_from_a_later_state_is_the_seed_pattern_turned():
+    seed = power_charge.lfsr_pattern(4)
+    for start in (1, 6, 14):
+        assert power_charge.lfsr_pattern(4, start=start) == seed[start:] + seed[:start]
+
+
+@pytest.mark.parametrize("level, start, lead", [
+    (0, 0, 7), (1, 13, 5), (2, 14, 4), (3, 14, 4), (4, 0, 3), (5, 0, 1), (6, 0, 0), (7, 0, 0)])
+def test_shortest_start_of_each_level(level, start, lead):
+    assert power_charge.shortest_start(level, 7) == (start, lead)
+    pattern = power_charge.lfsr_pattern(level, start=start)
+    assert pattern[0]
+    assert power_charge.lead_periods(pattern, 0, 7) == lead
+
+
+def test_no_start_is_shorter_than_the_one_chosen():
+    for level in range(8):
+        start, lead = power_charge.shortest_start(level, 7)
+        for other in range(15):
+            pattern = power_charge.lfsr_pattern(level, start=other)
+            if pattern[0]:
+                assert power_charge.lead_periods(pattern, 0, 7) >= lead
+
+
 def test_history_counts_matching_periods_before_the_cycle():
     steady = [True] * 15
     assert power_charge.history([False] * 4 + steady * 2, 4 + 5) == 5
@@ -117,14 +152,14 @@ def test_cycle_charge_is_the_fired_share_of_a_period(level):
     mean, count, (begin, end) = power_charge.cycle_charge(charges, fired, lead, 7)
     assert count == 15 - 2 * level
     assert mean == pytest.approx(CHARGE * count / 15, rel=1e-6)
-    assert (begin, end) == (4 + lead, 19 + lead)
+    assert (begin, end) == (lead, 15 + lead)
 
 
 def test_cycle_after_too_short_a_lead_in_fails():
     fired = power_signals.fired_schedule(0, 40)
     with pytest.raises(WaveformError):
         power_charge.cycle_window(fired, 3, 7)
-    assert power_charge.cycle_window(fired, 7, 7) == (11, 26)
+    assert power_charge.cycle_window(fired, 7, 7) == (7, 22)
 
 
 def test_cycle_past_the_end_of_the_run_fails():
@@ -140,7 +175,8 @@ def test_cycle_of_a_run_that_never_fires_fails():
 
 def test_upset_pattern_breaks_the_history():
     fired = power_signals.fired_schedule(4, 40)
-    fired[4 + 1] = not fired[4 + 1]
+    assert power_charge.cycle_window(fired, 3, 7) == (3, 18)
+    fired[1] = not fired[1]
     with pytest.raises(WaveformError):
         power_charge.cycle_window(fired, 3, 7)
 
