@@ -79,19 +79,22 @@ The power bench (benches/power_bench.py) writes one deck for each level and
 runs them one after another. Each deck holds skip_gen, gate_driver and
 hbridge from the netlist that signoff gives, into the Butterworth-Van Dyke
 model of the transducer, with the wire loads of the channel's top level.
-The carrier comes from a source through 50 ohm with 2 ns edges, rst_n is
-released before its first edge, and fire_en and the skip pins are held
-through 1 kohm. Firing starts four periods after the release, from the
-LFSR's seed.
+The carrier comes from a source through 50 ohm with 2 ns edges, and rst_n,
+fire_en and the skip pins are held through 1 kohm. skip_gen starts as it
+stands after its synchronised release, its LFSR at a chosen state and its
+gate register set, so the first carrier period fires with the transducer at
+rest. This saves the four idle periods of the release.
 
 The transducer needs many periods to reach its steady pattern from rest.
 The bench therefore runs each level for a lead-in before the measured cycle,
 long enough that the seven periods before the cycle fire as the cycle's own
-last seven periods do. From rest this is 7 periods at levels 0 to 3, 3 at
-level 4 and 1 at level 5, and none at levels 6 and 7, whose cycle starts
-after at least ten skipped periods. The lead-ins come from the LFSR's
-sequence, and each run checks them against the fired periods that it
-simulated. The charge is that of the vddh source between rising carrier
+last seven periods do. Any 15 periods in a row take the LFSR through every
+state once, so each level starts the LFSR at the state that needs the
+shortest lead-in and whose first period fires. From rest this is 7 periods
+at level 0, 5 at level 1, 4 at levels 2 and 3, 3 at level 4, 1 at level 5
+and none at levels 6 and 7, whose cycle starts after at least ten skipped
+periods. The lead-ins come from the LFSR's sequence, and each run checks
+them against the fired periods that it simulated. The charge is that of the vddh source between rising carrier
 edges, and a run that stops, ends early or fires in another pattern ends
 the bench with an error.
 
@@ -125,5 +128,31 @@ charge.
      - 1.4166 nC
      - 0.02974 nC
      - 8.328 %
+   * - start state, shortest LFSR start, reltol 1e-3
+     - 1.4175 nC
+     - 0.02976 nC
+     - 8.328 %
 
 The CPU time of these runs is in the record of CPU time, section 1.
+
+4 Start state and tolerance
+---------------------------
+
+The bench once released rst_n and started every level from the LFSR's seed,
+which cost four idle periods a level and lead-ins of 7 periods at levels 1
+to 3. It now starts skip_gen released, at the LFSR state with the shortest
+lead-in (section 2). The decks also set reltol to 1e-3 and chgtol to 1 fC.
+ngspice scales the charge tolerance by reltol, so it stays at the 1e-18 C of
+the project's options, which keeps the kit flip-flops from flipping between
+clock edges. Only the tolerances of voltages and currents are looser. The
+last row of the table in section 3 is the run of this bench (signoff sim,
+power, tt, schematic), against the first row, the same run before the
+change. Every level's charge moved by 0.08 % or less, and charge_error_pct
+did not move.
+
+The deficit of a fired period after one skipped period moved more at level
+2, from 34.42 to 34.07 %, because that period now has 11 agreeing periods
+before it in place of 7. A run of level 2 over two cycles from the same
+start gives 34.02 % for the same period after 26 agreeing periods, so the
+new figure is the nearer one. The lead-ins also moved, and no other figure
+moved by more than 0.001 nC.
