@@ -9,7 +9,9 @@ alpen-beam fire path reset while firing
 .param stop_time = {reset_at + 3*period}
 .param ref_edge  = 2n
 .param edge      = 5n
-.param max_step  = 0.5n
+* The edges keep their own short steps, so a longer step limit saves time
+* between them with no move of a figure.
+.param max_step  = 2n
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -8,7 +8,9 @@ alpen-beam fire path started with every flip-flop at 1 under reset
 .param stop_time    = {first + 2.5*period}
 .param ref_edge     = 2n
 .param carrier_high = 1
-.param max_step     = 0.5n
+* Under reset only the carrier and the first return to rest switch, so a
+* longer step limit saves time; the edges keep their own short steps.
+.param max_step     = 2n
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -8,7 +8,10 @@ alpen-beam fire path reset with the carrier stopped
 .param ref_edge     = 2n
 .param edge         = 5n
 .param carrier_high = 1
-.param max_step     = 0.5n
+* Between the carrier's last edge and rst_n nothing switches, so a longer
+* step limit saves time there; the edges themselves keep their own short
+* steps.
+.param max_step     = 2n
 
 * The carrier stops in the A half of period 2 (held high) or in its B half
 * (held low), and rst_n falls one period after the middle of that half.
@@ -43,8 +46,18 @@ Vfire     fire_source  vss  {vdd}
 Rfire     fire_source  fire_in  1k
 Xfire     fire_en      fire_in  vdd  vss  sg13g2_buf_1
 
-* rst_n high, falling at reset_at and low to the end
-Vreset    reset_source  vss  pwl(0 {vdd}  {reset_at-edge/2} {vdd}  {reset_at+edge/2} 0)
+* rst_n high, falling at reset_at and low to the end. The fall is a straight
+* 5 ns ramp written as 20 pieces, whose corners hold the time step while every
+* flip-flop clears at once. With one piece and a long step limit, a reset
+* while firing stopped with 'timestep too small' there.
+Vreset    reset_source  vss  pwl(0 {vdd}
++   {reset_at-edge/2} {vdd}  {reset_at+edge*(1/20-0.5)} {vdd*19/20}  {reset_at+edge*(2/20-0.5)} {vdd*18/20}
++   {reset_at+edge*(3/20-0.5)} {vdd*17/20}  {reset_at+edge*(4/20-0.5)} {vdd*16/20}  {reset_at+edge*(5/20-0.5)} {vdd*15/20}
++   {reset_at+edge*(6/20-0.5)} {vdd*14/20}  {reset_at+edge*(7/20-0.5)} {vdd*13/20}  {reset_at+edge*(8/20-0.5)} {vdd*12/20}
++   {reset_at+edge*(9/20-0.5)} {vdd*11/20}  {reset_at+edge*(10/20-0.5)} {vdd*10/20}  {reset_at+edge*(11/20-0.5)} {vdd*9/20}
++   {reset_at+edge*(12/20-0.5)} {vdd*8/20}  {reset_at+edge*(13/20-0.5)} {vdd*7/20}  {reset_at+edge*(14/20-0.5)} {vdd*6/20}
++   {reset_at+edge*(15/20-0.5)} {vdd*5/20}  {reset_at+edge*(16/20-0.5)} {vdd*4/20}  {reset_at+edge*(17/20-0.5)} {vdd*3/20}
++   {reset_at+edge*(18/20-0.5)} {vdd*2/20}  {reset_at+edge*(19/20-0.5)} {vdd*1/20}  {reset_at+edge/2} 0)
 Rreset    reset_source  rst_n  1k
 
 * skip level 0, every period fires
