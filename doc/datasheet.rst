@@ -450,7 +450,7 @@ The model lies within 2 % of the transistors at every level.
      - Power at 3.3 V
    * - 0
      - 15
-     - 1.417 nC
+     - 1.418 nC
      - 1.388 nC
      - 18.7 mW
    * - 1
@@ -465,7 +465,7 @@ The model lies within 2 % of the transistors at every level.
      - 11.4 mW
    * - 3
      - 9
-     - 0.637 nC
+     - 0.636 nC
      - 0.627 nC
      - 8.4 mW
    * - 4

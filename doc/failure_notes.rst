@@ -338,7 +338,9 @@ its master, whose state was left to the operating point. The bench now
 takes the levels from the corner's vdd and sets gate_a's master as well.
 The figures did not move: the LFSR leaves 0000 after 1 period and levels 0
 and 4 fire 15 and 7 of 15 periods at tt, ss_cold and ff_hot (signoff sim,
-skip_gen_seed, schematic).
+skip_gen_seed, schematic). The bench in CI now reads the exit alone, and
+the whole-cycle counts come from make skip-gen-cycle, which gave the same
+15 and 7 at the three corners.
 
 19 Trim bench stopped at ss_bcs_cold with 9.5 uA
 ------------------------------------------------
@@ -424,3 +426,16 @@ lies beyond 160, and at tap 0 against ref, since a fixed part and a ramp
 charge over the DAC's nominal current fit the line's delay only near the
 two codes. A third code would cost about 75 CPU-seconds a corner, and was
 not added while the row holds.
+
+24 Fire path benches stopped at a reset in one step
+---------------------------------------------------
+
+With skip_gen started released, the fire path bench reached rst_n falling
+after four fired periods, and every flip-flop cleared at once on a 5 ns
+ramp. At ss_cold and ff_hot the run stopped with 'timestep too small' (at
+1.083 us, nodes xcarrier.net1 and xfire.net1). The ramp of rst_n is now
+written as 20 pieces of the same 5 ns, whose corners hold the step through
+the clear, in fire_path and fire_path_stop. The same benches with reltol
+1e-3 stopped at a 2 ns carrier edge at tt, so they keep the project's
+reltol.
+

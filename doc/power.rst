@@ -27,7 +27,7 @@ tt).
      - From the line
    * - 0
      - 15
-     - 1.417 nC
+     - 1.418 nC
      - 0.111 nC
    * - 1
      - 13
@@ -39,7 +39,7 @@ tt).
      - -0.045 nC
    * - 3
      - 9
-     - 0.637 nC
+     - 0.636 nC
      - -0.072 nC
    * - 4
      - 7
@@ -67,9 +67,9 @@ tried. doc/power.png plots the curve, made by doc/plot_power.py from the log
 of this run.
 
 The bench also prints figures that the timed model can be compared with.
-A steady fired period draws 1.417 nC, and the one fired period of level 7,
+A steady fired period draws 1.418 nC, and the one fired period of level 7,
 which follows 14 skipped ones, draws 0.434 nC. A fired period that follows
-exactly one skipped period draws 34.4 to 48.1 % less than a steady one,
+exactly one skipped period draws 34.1 to 48.0 % less than a steady one,
 depending on the periods before.
 
 2 Bench
