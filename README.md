@@ -136,6 +136,7 @@ The other targets make the records outside CI:
     make power-typ         # power bench at tt, then doc/power.png
     make power-settle      # power bench with a longer lead-in, and a halved step
     make supply-sweep      # supply bench over decoupling and supply, ff at 0 C
+    make skip-gen-cycle    # skip_gen started at 0000, fired periods over one LFSR cycle
 
 The benches are judged by `signoff`, a sign-off command that this project
 needs and does not contain. Only a last line of SIGNOFF PASS is signed off.
