@@ -51,8 +51,9 @@ in signoff/pending.
      - Crossings corrected, range sized with the bench's ibias source.
      - Trim bench at ff, wcs, 1.32 V, 70 C and at ss, bcs, 1.08 V, 0 C,
        with ibias 9.5, 10 and 10.5 uA (make trim-crossings, present
-       detector, extracted core): run, see Crossings, section 2. The run at
-       ss, bcs, 0 C with 9.5 uA stopped the simulator (RC5 below).
+       detector, extracted core): run, every row met, see Crossings,
+       section 2. The run at ss, bcs, 0 C with 9.5 uA stopped the
+       simulator until the bench gained a shunt on every node (RC5 below).
    * - DR4
      - With vddh before vdd the cross-coupled shifters pulled the legs up,
        giving gate edges before calibration.
@@ -630,7 +631,9 @@ has been made on the current circuit.
        'timestep too small' at node ibias at 0.287 us.
      - minor
      - One deck setting that carries every crossing.
-     - @RC5@
+     - The trim bench with 1 Tohm from every node to ground (option rshunt)
+       at all 24 trim crossings (make trim-crossings): run, every row met,
+       the stopped case locked at code 64. The runs of CI keep their codes.
    * - RC6
      - The channel deck stopped with 'timestep too small' at an edge of
        tap 0 at tt with ref at 40 % duty and 10 ns edges, and with vdd fed

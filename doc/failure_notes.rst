@@ -358,11 +358,17 @@ node itself does not move. Sample 30 of make trim-sigma at tt, on the
 same deck and core, stopped in the same way at 1.79 us; at a step limit of
 0.2 ns, run by hand, it locked at code 119. Two of the 66 trim runs made
 with the present detector on the extracted core stopped so; none of the
-trim runs of CI has. The cause was not found beyond that: the runs suggest that the failure depends on where the steps fall,
-as in sections 6 and 7, and no smaller retry recovers from it. The bench's step limit is not
-changed, because every figure of the trim rows in CI was made with it; the
-cases stay listed in signoff/pending under the crossings and the stretch
-of the tap error.
+trim runs of CI has. With ngspice's debug output the failing step reads 'non-convergence, node
+ibias is nan': the whole solution turns NaN at a tap 0 rising edge, and
+ibias is only the first unknown that the convergence test checks. While tap 0
+and the sampled tap are low, the tail node of each of the detector's
+samplers is held by leakage alone, least at ss and 0 C. The trim bench now
+places 1 Tohm from every node to ground (option rshunt), which draws under
+1.5 pA anywhere, and the case runs through and locks at code 64. The shunt
+also moves where the steps fall, so the tail node is the likely trigger
+rather than a proven one. The runs of CI kept their codes with the shunt,
+and every figure moved by 0.006 ns at most (signoff sim, trim, tt, ss_cold,
+ff_hot, both false-lock cases and three samples at tt).
 
 20 Channel phase error set by the step limit
 --------------------------------------------
