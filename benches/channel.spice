@@ -12,9 +12,12 @@
 * restarts (48.8 periods to cal_done at ss_cold when released after 2).
 * ref starts 4 periods before the release, so that the line, the tap
 * multiplexer and skip_gen's reset synchroniser run before the search
-* starts; until then only the bias charges, and an idle period needs few
-* time points beyond those that the step limit sets (the idle periods were
-* not timed apart).
+* starts. Until then only the bias charges, in about 520 time points a
+* period, which is the step limit's own count (108 of 2,188 CPU-seconds at
+* tt). A faster charge does not shorten it: the last approach follows the
+* reference device's gm into the 40 pF, with a time constant of about one
+* period at tt, and a boost of 40 uA for 0.4 us overshot to 0.54 V and was
+* still 0.8 mV off after 8 periods, where the 10 uA alone is 0.07 mV off.
 * Firing starts about 3.5 periods after en rises (and not before cal_done)
 * and runs on for about 3 periods after en falls, so each code changes only
 * after en has been low for 6 periods. en rises before cal_done so that the
@@ -23,7 +26,9 @@
 * and the 1.2 V current and goes from code 0 straight to code 7. The fired
 * fraction is judged at the typical corner only, so code 7 runs a whole
 * LFSR cycle only there (1.2 V and 3.3 V) and fires for a few periods
-* elsewhere.
+* elsewhere. change_delay moves the change to code 7 later in its period,
+* still before en rises, so that make channel-code-change can place it just
+* after a tap 0 edge. The sign-off runs keep it at 0.
 .param skip_level = 4
 .param period     = 250n
 .param ref_start  = {12*period}
@@ -32,6 +37,7 @@
 .param code0_off  = {44*period}
 .param all_codes  = {skip_level > 0}
 .param typical    = {abs(vdd-1.2) < 1m && abs(vddh-3.3) < 1m}
+.param change_delay = 0
 .param code4_set  = {50*period}
 .param code4_on   = {50.5*period}
 .param code7_set  = {all_codes ? 60*period : code4_set}
@@ -79,9 +85,9 @@ ven    en_source 0 pwl(0 0 {code0_on} 0 {code0_on+edge} {vdd} {code0_off} {vdd} 
 +                      {code4_on} 0 {code4_on+edge} {vdd} {code4_off} {vdd} {code4_off+edge} 0
 +                      {code7_on} 0 {code7_on+edge} {vdd})
 ren    en_source en 1k
-vph0   phase0_source 0 pwl(0 0 {code7_set} 0 {code7_set+edge} {vdd})
+vph0   phase0_source 0 pwl(0 0 {code7_set+change_delay} 0 {code7_set+change_delay+edge} {vdd})
 rph0   phase0_source phase0 1k
-vph1   phase1_source 0 pwl(0 0 {code7_set} 0 {code7_set+edge} {vdd})
+vph1   phase1_source 0 pwl(0 0 {code7_set+change_delay} 0 {code7_set+change_delay+edge} {vdd})
 rph1   phase1_source phase1 1k
 vph2   phase2_source 0 pwl(0 0 {code4_set} 0 {code4_set+edge} {vdd})
 rph2   phase2_source phase2 1k
@@ -104,7 +110,7 @@ cm motional2 outn 15.9p
 
 .save v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 +     v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
-+     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
++     v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd) v(xdut.tap0) v(xdut.carrier)
 .tran 0.5n {stop_time} 0 {0.5n/accuracy} uic
 
 .control
@@ -121,7 +127,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(vdd) v(vddh) v(ref) v(rst_n) v(en) v(phase0) v(phase1) v(phase2)
 + v(skip0) v(skip1) v(skip2) v(cal_done) v(outp) v(outn)
-+ v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd)
++ v(xdut.pa) v(xdut.na) v(xdut.pb) v(xdut.nb) i(vdd) v(xdut.tap0) v(xdut.carrier)
 .endc
 
 .end
