@@ -6,9 +6,11 @@
 
 CHANGE_BUILD := build/signoff/channel_code_change
 
-# Tap 0 lags ref by one step (31.25 ns) at lock, so the change to code 7,
-# whose pins ramp over 5 ns, is centred about 1 ns after the tap 0 edge of
-# period 60, with en low since period 54. Not part of CI.
+# The pins of the change to code 7 ramp over 5 ns and cross half vdd 1.5 ns
+# after the tap 0 edge of period 60 at tt (tap 0 lags ref by 30.75 ns after
+# calibration), with en low since period 54. The carrier then drops low for
+# 1.85 ns, a whole pulse; each 0.1 ns taken off CHANGE_DELAY moves the
+# change 0.1 ns closer to the edge. Not part of CI.
 CHANGE_DELAY := 93.25e-9
 
 channel-code-change: all
