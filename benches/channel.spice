@@ -16,8 +16,9 @@
 * period, which is the step limit's own count (108 of 2,188 CPU-seconds at
 * tt). A faster charge does not shorten it: the last approach follows the
 * reference device's gm into the 40 pF, with a time constant of about one
-* period at tt, and a boost of 40 uA for 0.4 us overshot to 0.54 V and was
-* still 0.8 mV off after 8 periods, where the 10 uA alone is 0.07 mV off.
+* period at tt. A boost of 40 uA for 0.4 us overshot to 0.54 V and was
+* still 0.8 mV off after 8 periods, as far off as the 10 uA alone (0.7 mV),
+* which is within 0.03 mV when ref starts.
 * Firing starts about 3.5 periods after en rises (and not before cal_done)
 * and runs on for about 3 periods after en falls, so each code changes only
 * after en has been low for 6 periods. en rises before cal_done so that the
