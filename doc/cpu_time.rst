@@ -25,16 +25,20 @@ with the bench named.
      - gear, reltol 1e-4, ngspice's chgtol, step limit 0.5 ns, extracted
        core: 1,725 to 2,033 CPU-seconds a run (signoff sim, channel, the
        four runs with two other channel runs beside them; section 6). The aim
-       of 25 minutes is missed (sections 2, 4 and 5).
+       of 25 minutes is missed (sections 2, 4 and 5). With a load of
+       about 7.5 on the 8 cores the same runs took 2,188, 2,007, 1,886 and
+       1,943 s (section 8).
    * - trim, one sample
-     - about 2 min
+     - about 3 min
      - 1,293 CPU-seconds for nine runs at the three corners and at ibias 8
        and 12 uA (signoff sim, trim, no mismatch), 5 to 8 launches each.
        The search aims its code from the delay at code 128 and ends with
        the end check of cal_ctrl, against 5.5 us of transient for the full
        SAR. On the extracted core (parallel units merged) three runs at tt
        took 451 CPU-seconds. The step limit of 0.25 ns sets about 25 s a
-       microsecond, so the aim of 1.5 minutes is missed.
+       microsecond alone, and 37 to 56 s with seven other runs beside it,
+       where the runs of CI took 167 to 197 s each (section 8), so the aim
+       of 1.5 minutes is missed.
    * - dtc_range on the extracted core
      - 35 s
      - against 7 s on the schematic; Magic's extraction holds 1,088
@@ -45,12 +49,19 @@ with the bench named.
    * - driver
      - about 45 s
      -
-   * - fire_path
-     - about 3.4 min
-     -
-   * - skip_gen_seed
-     - about 1.7 min
-     -
+   * - fire_path, 7.5 periods
+     - about 1.2 min
+     - skip_gen started released, four fired periods before rst_n falls,
+       step limit 2 ns: 75.7 s at tt, 72.8 s at ss_cold, 66.3 s at ff_hot
+       (signoff sim, fire_path, two runs at once beside about six others),
+       against 212 to 268 s for the deck with four release periods and a
+       100 ps step limit
+   * - skip_gen_seed, 2.5 periods
+     - about 18 s
+     - one skip_gen copy, the LFSR exit alone: 18.3, 19.5 and 16.4 s at
+       tt, ss_cold and ff_hot, against 210 to 220 s for two copies over
+       17.5 periods; make skip-gen-cycle runs the whole cycle outside CI
+       (832 s for the three corners)
    * - phase_detector, 48 short runs
      - about 1.8 min
      - 107 s at tt and at ss_cold and 97 s at ff_hot, with a step limit
@@ -61,14 +72,15 @@ with the bench named.
      - step limit 1 ns (0.5 ns moved no figure by more than 0.1 ps);
        ss_cold 47 s, ff_hot 44 s
    * - fire_path_start, 2.5 periods
-     - about 35 s
-     - step limit 0.5 ns, 71 s for both carrier halves at tt, 72 s at
-       ss_cold, 76 s at ff_hot
+     - about 15 s
+     - step limit 2 ns: 28.3 s for both carrier halves at tt, 34.0 s at
+       ss_cold, 32.6 s at ff_hot, with every figure as at 0.5 ns
    * - fire_path_stop, 4.5 and 5 periods
-     - about 70 s
-     - step limit 0.5 ns, 144 s for both carrier levels at tt, 157 s at
-       ss_cold, 136 s at ff_hot. A step limit of 0.1 ns took 187 s for the
-       held-high run at tt and moved the settling by 11 ps.
+     - about 30 s
+     - step limit 2 ns and rst_n falling in 20 pieces: 54.2 s for both
+       carrier levels at tt, 74.9 s at ss_cold, 55.2 s at ff_hot. Against
+       runs at a 0.1 ns step limit the settling moved by 1.4 to 17.6 ps,
+       where the earlier 0.5 ns setting moved it by 14.9 to 28 ps.
    * - code_change, 9 periods
      - about 4.3 min
      - step limit 0.5 ns, 260 s at tt, 239 s at ff_hot. A step limit of
@@ -95,7 +107,9 @@ with the bench named.
      - about 5 min
      - 305 s at tt alone (signoff sim, model, /usr/bin/time); the block runs
        above, the line again at the lock code (about 75 s) and the model in
-       Icarus over calibration and 8 levels of 240 periods (about 40 s)
+       Icarus over calibration and 8 levels of 240 periods (about 40 s);
+       298 s at tt in a later run (signoff sim, model, other runs
+       starting beside it). The fault decode_carry reruns it at tt alone.
    * - logic, reset tests and cal_ctrl around the model at three corners
      - about 24 s
      - python3 benches/logic_bench.py by hand, /usr/bin/time
@@ -436,3 +450,173 @@ The flow runs on one thread. The times below are user and system time from
 
 The re-timing at both corners takes about 2 s, so the bench costs about two
 CPU-minutes in CI.
+
+8 Shares of CI
+--------------
+
+The plan gives each bench a share of CI's CPU time, so that CI finishes
+within 120 minutes on a 2-core machine. The table below compares each bench
+with its share. "f446b1c" is the clean-clone CI run at that commit (299
+core-minutes by /usr/bin/time). "Now" sums the runs of each bench as CI
+makes them, measured one bench at a time with `signoff sim` on this 8-core
+machine while six to eight other runs shared it, which reads 10 to 20 %
+above a run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 14 14 12 22
+
+   * - Bench
+     - Runs
+     - f446b1c (min)
+     - Now (min)
+     - Share (min)
+     - Change
+   * - channel
+     - 4
+     - 122
+     - 134
+     - 80
+     - none adopted (below)
+   * - trim
+     - 29
+     - 82
+     - about 85
+     - 45
+     - a shunt on every node, one operating point a code (below)
+   * - model, and the fault decode_carry
+     - 6, now 4
+     - 32
+     - about 20
+     - 20
+     - the fault reruns the model bench at tt alone
+   * - power
+     - 1
+     - 20
+     - @POWER@
+     - 10
+     - @POWERCHANGE@
+   * - skip_gen_seed
+     - 3
+     - 11
+     - 0.9
+     - 2
+     - one copy, the LFSR exit alone
+   * - fire_path, fire_path_start, fire_path_stop
+     - 15
+     - 16
+     - 8.2
+     - 8
+     - skip_gen started released, step limit 2 ns
+   * - code_change
+     - 3
+     - 7
+     - @CODECHANGE@
+     - 5
+     - @CODECHANGECHANGE@
+   * - all else
+     -
+     - about 20
+     - not measured apart
+     - 20
+     -
+
+The channel and trim runs are set by the cost of every time point, and
+neither found a cheaper setting that kept its figures.
+
+8.1 Channel
+...........
+
+Each run was timed by phase, with ngspice's rusage at stops placed on ref's
+own edges every two periods (tt, level 4, 2,188 CPU-seconds in all). The
+twelve periods before ref starts took 108 s, about 520 time points a period,
+which is the step limit's own count. The four periods with ref running
+before the release took 110 s, calibration 762 s, the code 0 burst 210 s,
+the two gaps of en low 171 and 155 s, the code 4 burst 142 s and the
+LFSR cycle at code 7 564 s. A period with the line running costs about
+1,000 accepted and 330 rejected time points and 5,000 Newton iterations, a
+fired period about 7,000, at 5 to 7 ms an iteration. A run of 20 minutes at
+tt would need about 220,000 iterations against 369,501. The schedule has
+little left: code 0 fires for 3 periods, and the en-low gaps and the
+latency are set by the rules of use.
+
+The attempts, each a slice of the tt deck from 12.25 to 15.25 periods with
+ref running (15,094 iterations) unless named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Setting
+     - Iterations
+     - Result
+   * - itl4 30; maxord 3
+     - unchanged
+     - the rejections are truncation-error rejections
+   * - vntol 1e-5
+     - -1.6 %
+     -
+   * - reltol 2e-4
+     - -17.5 %
+     - with xtrtol 14 as well, 'timestep too small' at 3.593 us (rst_n)
+   * - chgtol 20 fC, and 30 fC
+     - -16.5 %, -25 %
+     - 20 fC stopped the whole tt level 0 run at 3.593 us with 'timestep
+       too small'
+   * - xtrtol 14, and with chgtol 5 fC
+     - -16.5 %, -0.9 %
+     - the saving comes from charges under 10 fC, the flip-flops' own
+   * - xtrtol 10, the four whole runs
+     - -7.5 %
+     - 2,335, 2,166, 1,840 and 1,783 s at a load of about 10, phase errors
+       within 0.0015 ns of before; not adopted, since the gain is within the
+       load's noise and twice the tolerance already fails
+   * - a bias boost of 40 uA for 0.4 us at power-up
+     -
+     - overshot to 0.54 V and was 0.8 mV off after 8 periods, as far as
+       the 10 uA alone, so the idle start cannot be shortened
+
+8.2 Trim
+........
+
+A trim run at tt took 144 CPU-seconds by hand (load about 7.5): 136 s of
+transient over 3.67 us (22,097 time points, 3,347 rejected, 77,429
+iterations) and about 7 s of operating points. Device evaluation took 90 %
+of it. The simulated time is set by cal_ctrl's schedule, so only the cost a
+nanosecond can move. The phase detector decides lags of tens of picoseconds
+(66 to 81 ps at ff_hot), and reads them right only while the truncation
+error refines every sharp edge, and tap_pattern at ff_hot (0.143 ns) has
+0.007 ns of margin to its 0.15 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Setting
+     - Iterations
+     - Result
+   * - reltol 1e-3, abstol 1e-10 or vntol 1e-5 (slice to the first read)
+     - 0.68
+     - taps moved 0.010 to 0.014 ns, and the bias residuals in LSB moved
+   * - trtol 70, step limit 0.3 ns
+     - 0.60
+     - same codes at tt and ff_hot; at ss_cold the detector misread a tap 8
+       edge 0.46 ns early and the run stopped at 4.54 us
+   * - trtol 70, step limit 0.35 or 0.5 ns
+     - 0.55, 0.43
+     - the detector misread the first launch
+   * - fine steps at each sampled tap 0 edge, step limit 0.3 ns
+     - about 0.6
+     - right codes, but tap_pattern at ff_hot 0.1509 ns, over its limit
+   * - the same at 0.4 ns
+     - 0.50
+     - 'timestep too small' at tt (3.417 us)
+   * - trapezoidal rule, step limit 0.5 ns
+     - 0.39 to 0.68
+     - the detector's latch misread (tt on code 117 with lock_ok 0)
+   * - chgtol 1e-16
+     - 2.7 times the points
+     -
+
+The deck keeps its settings. A code read twice now reuses its operating
+point, which saves about 2 s a run.

@@ -445,3 +445,32 @@ the clear, in fire_path and fire_path_stop. The same benches with reltol
 1e-3 stopped at a 2 ns carrier edge at tt, so they keep the project's
 reltol.
 
+
+25 Channel stopped at a looser charge tolerance
+-----------------------------------------------
+
+With the charge tolerance at 20 fC in place of ngspice's 10 fC, the channel
+at tt and level 0 stopped with 'timestep too small' at 3.593 us, about 30 ns
+after a ref edge near the release of rst_n, and a slice stopped at the same
+instant. Twice the tolerance lets a time step pass over the kit flip-flops'
+latch charge of about 1 fC, as section 5 found for the truncation
+tolerance. The deck keeps 10 fC, and the record of CPU time, section 8.1,
+gives the settings that were tried.
+
+26 Phase detector misread under looser time steps
+-------------------------------------------------
+
+The trim bench with a truncation tolerance of 70 and a step limit of
+0.35 ns misread the first launch, and at 0.3 ns misread a tap 8 edge
+0.46 ns early as slow at ss_cold, after which the run stopped at 4.54 us.
+The trapezoidal rule made the detector's latch end one code off at tt. The
+samplers decide lags of tens of picoseconds, and they read them right only
+while the truncation error shortens the steps at every sharp edge, so the
+bench keeps gear, the default tolerance and the 0.25 ns limit.
+
+27 Bench parameter used only in an expression
+---------------------------------------------
+
+signoff sim refused `--at change_delay=...` on the channel deck while the
+parameter appeared only inside the .param expression of another parameter.
+The phase sources' PWL now uses change_delay itself.
