@@ -27,16 +27,16 @@ tt).
      - From the line
    * - 0
      - 15
-     - 1.418 nC
+     - 1.417 nC
      - 0.111 nC
    * - 1
      - 13
-     - 1.129 nC
+     - 1.128 nC
      - 0.022 nC
    * - 2
      - 11
-     - 0.862 nC
-     - -0.045 nC
+     - 0.861 nC
+     - -0.046 nC
    * - 3
      - 9
      - 0.636 nC
@@ -58,8 +58,8 @@ tt).
      - 0.030 nC
      - 0.118 nC
 
-The least-squares line is 1.306 nC less 0.199 nC a level. Its worst
-residue, at level 7, is 8.33 % of the level-0 charge, against the 5 % of
+The least-squares line is 1.305 nC less 0.199 nC a level. Its worst
+residue, at level 7, is 8.32 % of the level-0 charge, against the 5 % of
 the specification's stretch row charge_linearity. The row is an expected
 miss, since review finding DR10 estimated 8.3 % with an ideal drive. A
 decode that spreads the fired periods might lower the residue, and none was
@@ -67,9 +67,9 @@ tried. doc/power.png plots the curve, made by doc/plot_power.py from the log
 of this run.
 
 The bench also prints figures that the timed model can be compared with.
-A steady fired period draws 1.418 nC, and the one fired period of level 7,
+A steady fired period draws 1.417 nC, and the one fired period of level 7,
 which follows 14 skipped ones, draws 0.434 nC. A fired period that follows
-exactly one skipped period draws 34.1 to 48.0 % less than a steady one,
+exactly one skipped period draws 34.0 to 48.0 % less than a steady one,
 depending on the periods before.
 
 2 Bench
@@ -132,6 +132,10 @@ charge.
      - 1.4175 nC
      - 0.02976 nC
      - 8.328 %
+   * - trapezoidal rule, reltol 2e-3
+     - 1.4165 nC
+     - 0.02978 nC
+     - 8.323 %
 
 The CPU time of these runs is in the record of CPU time, section 1.
 
@@ -145,7 +149,7 @@ lead-in (section 2). The decks also set reltol to 1e-3 and chgtol to 1 fC.
 ngspice scales the charge tolerance by reltol, so it stays at the 1e-18 C of
 the project's options, which keeps the kit flip-flops from flipping between
 clock edges. Only the tolerances of voltages and currents are looser. The
-last row of the table in section 3 is the run of this bench (signoff sim,
+fourth row of the table in section 3 is the run of that bench (signoff sim,
 power, tt, schematic), against the first row, the same run before the
 change. Every level's charge moved by 0.08 % or less, and charge_error_pct
 did not move.
@@ -156,3 +160,15 @@ before it in place of 7. A run of level 2 over two cycles from the same
 start gives 34.02 % for the same period after 26 agreeing periods, so the
 new figure is the nearer one. The lead-ins also moved, and no other figure
 moved by more than 0.001 nC.
+
+The decks now integrate by the trapezoidal rule at reltol 2e-3, with chgtol
+set so that the charge tolerance stays at 1e-18 C. On the first six periods
+of level 0 from rest, this took 9,509 Newton iterations against 16,367 for
+gear at reltol 1e-3, and its period charges lay within 0.02 % of a run with
+gear at reltol 1e-4 and a step limit of 1.25 ns, where gear at 1e-3 lay up
+to 0.08 % above it. The last row of the table in section 3 is the present
+bench (signoff sim, power, tt, schematic). Level 0 moved by 0.07 %, to the
+1.4166 nC of the run with the halved step, charge_error_pct by 0.005, and
+no other figure by more than 0.001 nC or 0.05 %. Every level fired the
+planned pattern. The run with gear = 1 and reltol = 1e-3 set by --at gives
+the deck as it was before.

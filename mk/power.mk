@@ -11,12 +11,15 @@ power-typ: all
 	$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --out $(POWER_BUILD)/power_tt
 	$(PYTHON) doc/plot_power.py $(POWER_BUILD)/power_tt/spec/power/tt/command.log doc/power.png
 
-# the same with four more periods of lead-in, and with the step limit halved
+# the same with four more periods of lead-in, with the step limit halved, and
+# with the earlier gear at reltol 1e-3
 power-settle: all
 	$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at history_periods=11 \
 	  --out $(POWER_BUILD)/power_history
 	$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at step_ns=1.25 \
 	  --out $(POWER_BUILD)/power_step
+	$(SIGNOFF) sim $(CONFIG) power --corner tt -j 1 --at gear=1 --at reltol=1e-3 \
+	  --out $(POWER_BUILD)/power_gear
 
 # shared decoupling and supply around the requirement, ff at 0 C
 supply-sweep: all

@@ -68,6 +68,27 @@ def test_deck_of_a_ninth_level_fails():
         power_bench.deck_text(8, "h", "c", 0, 0, 2.5e-9)
 
 
+@pytest.mark.parametrize("method, reltol, options", [
+    ("gear", 1e-3, "method=gear reltol=0.001 chgtol=1e-15"),
+    ("trap", 2e-3, "method=trap reltol=0.002 chgtol=5e-16"),
+    ("trap", 1e-4, "method=trap reltol=0.0001 chgtol=1e-14")])
+def test_deck_keeps_the_charge_tolerance_at_any_reltol(method, reltol, options):
+    text = power_bench.deck_text(2, "h", "c", 0, 4, 2.5e-9, method, reltol)
+    assert re.findall(r"^\.option (.*)$", text, re.M) == [options]
+
+
+def test_deck_integrates_by_the_trapezoidal_rule_unless_told():
+    text = power_bench.deck_text(2, "h", "c", 0, 4, 2.5e-9)
+    assert re.findall(r"^\.option (.*)$", text, re.M) == [
+        "method=trap reltol=0.002 chgtol=5e-16"]
+
+
+@pytest.mark.parametrize("method, reltol", [("euler", 2e-3), ("trap", 0), ("gear", 0.5)])
+def test_deck_of_an_unknown_method_or_tolerance_fails(method, reltol):
+    with pytest.raises(power_bench.BenchError):
+        power_bench.deck_text(2, "h", "c", 0, 4, 2.5e-9, method, reltol)
+
+
 def lfsr_start_state(text):
     """LFSR state that a deck sets, bit 0 read back through its inversion."""
     bits = []
@@ -208,6 +229,25 @@ def test_command_without_its_setting_fails(tmp_path, name):
     result = run_bench(env)
     assert result.returncode != 0
     assert "charge_error_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("gear, reltol, options", [
+    ("1", "1e-3", "method=gear reltol=0.001 chgtol=1e-15"),
+    ("0", "1e-4", "method=trap reltol=0.0001 chgtol=1e-14"),
+    ("0", "", None), ("2", "1e-3", None), ("yes", "1e-3", None),
+    ("0", "tight", None), ("0", "-1e-3", None)])
+def test_command_takes_the_integration_settings(tmp_path, gear, reltol, options):
+    env = bench_environment(tmp_path)
+    env.update(SIGNOFF_GEAR=gear, SIGNOFF_RELTOL=reltol)
+    result = run_bench(env)
+    decks = sorted((tmp_path / "run").glob("power_level_*.sp"))
+    if options:
+        assert result.returncode == 0, result.stderr
+        assert len(decks) == 8
+        assert all(f".option {options}\n" in deck.read_text() for deck in decks)
+    else:
+        assert result.returncode != 0
+        assert "charge_error_pct" not in result.stdout
 
 
 def test_carrier_edges_cross_half_vdd_on_time():
