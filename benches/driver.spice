@@ -68,7 +68,11 @@ Cmotion  mot2     outn  15.9p
 .control
 set num_threads=1
 save v(pa) v(na) v(pb) v(nb) v(outp) v(outn) v(vddh) i(vdd_drv) i(vdd)
-tran 20p 3550n 0 100p
+* The edges set their own short steps, so the step limit holds only the
+* stretches between them. 250 ps in place of 100 ps halves the time points
+* and moves no dead time by more than 4 ps at any corner, where 50 ps moved
+* one by 7 ps at tt.
+tran 20p 3550n 0 250p
 
 * mean 1.2 V currents over the ten fired periods
 meas tran idd_driver_avg avg i(vdd_drv) from=20n to=2520n
