@@ -46,9 +46,15 @@ with the bench named.
    * - fault bit0_partner of the drawn core
      - 105 s
      - signoff run, dtc_core, faults only
-   * - driver
-     - about 45 s
-     -
+   * - driver, five runs
+     - about 30 s each
+     - step limit 250 ps: 148.8 s for the five runs (tt, ss_cold, ff_hot,
+       ff_hot at 0 C, ss_cold at 70 C) against 222.6 s at 100 ps, with
+       every dead time within 4 ps (signoff sim, driver, load about 5)
+   * - driver_powerup, three runs
+     - about 22 s each
+     - step limit 5 ns through the supply ramps: 65.2 s against 116.1 s at
+       1 ns, 0 edges and 0 ns overlap at every corner
    * - fire_path, 7.5 periods
      - about 1.2 min
      - skip_gen started released, four fired periods before rst_n falls,
@@ -82,9 +88,12 @@ with the bench named.
        runs at a 0.1 ns step limit the settling moved by 1.4 to 17.6 ps,
        where the earlier 0.5 ns setting moved it by 14.9 to 28 ps.
    * - code_change, 9 periods
-     - about 4.3 min
+     - about 2.5 min
      - step limit 0.5 ns, 260 s at tt, 239 s at ff_hot. A step limit of
-       0.25 ns moved the pulse after code 4 to 7 by 8 ps at tt.
+       0.25 ns moved the pulse after code 4 to 7 by 8 ps at tt. Later runs
+       took 132, 141 and 184 s at tt, ss_cold and ff_hot (signoff sim,
+       code_change, load about 7) and 144.9 s at tt by hand (load about
+       4.7); the attempts at a cheaper setting are in section 8.3.
    * - model block runs, line_edges at codes 80 and 160
      - about 2.5 min
      - 135 s at tt, 174 s at ss_cold, 146 s at ff_hot (three runs at once,
@@ -113,15 +122,17 @@ with the bench named.
    * - logic, reset tests and cal_ctrl around the model at three corners
      - about 24 s
      - python3 benches/logic_bench.py by hand, /usr/bin/time
-   * - power, eight skip levels, 19 to 26 periods each
-     - about 22 min
-     - gear, reltol 1e-4, step limit 2.5 ns: 1,309 CPU-seconds of ngspice
-       at tt (the bench's own ngspice_cpu_s; signoff sim, power, with two
-       other power runs beside it), from 77 s at level 7 to 222 s at level 0.
-       Skip_gen's kit cells set the cost of every time point, and the bridge
-       edges about 780 time points of a fired period. The run with eleven
-       periods agreed took 1,631 s and the one with a 1.25 ns step limit
-       1,489 s (Power curve, section 3).
+   * - power, eight skip levels, 15 to 22 periods each
+     - about 9 min
+     - skip_gen started released at the LFSR state with the shortest
+       lead-in, trapezoidal rule at reltol 2e-3 with the charge tolerance
+       at 1e-18 C, step limit 2.5 ns: 526.6 CPU-seconds of ngspice at tt,
+       from 98 s at level 0 to 34 s at level 7, against 819.5 s for the
+       same bench with gear at reltol 1e-3 under the same load (signoff sim,
+       power, load about 4.5) and 1,309 s for the deck with four idle
+       periods a level, gear and reltol 1e-4. Skip_gen's kit cells set the
+       cost of every time point, and the bridge edges about 780 time points
+       of a fired period (Power curve, sections 3 and 4).
    * - supply, 14 periods
      - about 41 s
      - step limit 0.1 ns, as in the driver bench: 41 CPU-seconds at ff_hot
@@ -493,9 +504,9 @@ above a run alone.
    * - power
      - 1
      - 20
-     - @POWER@
+     - about 9
      - 10
-     - @POWERCHANGE@
+     - skip_gen started released, trapezoidal rule at reltol 2e-3
    * - skip_gen_seed
      - 3
      - 11
@@ -511,15 +522,15 @@ above a run alone.
    * - code_change
      - 3
      - 7
-     - @CODECHANGE@
+     - 7.6
      - 5
-     - @CODECHANGECHANGE@
+     - none adopted (section 8.3)
    * - all else
      -
      - about 20
      - not measured apart
      - 20
-     -
+     - driver 150 s for five runs, driver_powerup 65 s for three
 
 The channel and trim runs are set by the cost of every time point, and
 neither found a cheaper setting that kept its figures.
@@ -620,3 +631,41 @@ error refines every sharp edge, and tap_pattern at ff_hot (0.143 ns) has
 
 The deck keeps its settings. A code read twice now reuses its operating
 point, which saves about 2 s a run.
+
+8.3 code_change
+...............
+
+The code change bench runs 9 periods at each corner's own delays, which lie
+within 19 ps of the last delay at which the change adds no pulse, so its
+pulse figure follows the numerics closely. Each attempt ran at tt by hand on
+the signoff deck (load about 4.7), against 144.9 s at the 0.5 ns step limit
+(pulses 0.4368, 0.8255 and 32.1936 ns) and 168.4 s at 0.25 ns (0.4334,
+0.8345 and 32.1924 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Setting
+     - CPU time
+     - Pulses 0 to 4, 4 to 7, 7 to 0
+   * - reltol 1e-3 with chgtol 1e-15 (earlier)
+     - 108.5 s
+     - moved by +76 and +61 ps
+   * - trapezoidal rule (earlier)
+     - 136.9 s
+     - the change 0 to 4 no longer cut a pulse
+   * - step limit 1 ns
+     - 123.9 s
+     - 0.4402, 0.8172 and 32.1895 ns, away from the finer run
+   * - step limit 2 ns, the phase pins' ramps in 0.25 ns pieces
+     - 137.2 s
+     - the change 0 to 4 no longer cut a pulse
+   * - reltol 2e-4 and chgtol 5e-15, and with a 1 ns step limit
+     - 161.5 s, 134.4 s
+     - 4 to 7 moved by -8.3 ps either way
+
+The edges of the taps, skip_gen's clock and the two fired periods set the
+cost, and the rows fix the 6 periods of en low before each change, so the
+deck keeps its settings.
+

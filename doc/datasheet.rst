@@ -450,17 +450,17 @@ The model lies within 2 % of the transistors at every level.
      - Power at 3.3 V
    * - 0
      - 15
-     - 1.418 nC
+     - 1.417 nC
      - 1.388 nC
      - 18.7 mW
    * - 1
      - 13
-     - 1.129 nC
+     - 1.128 nC
      - 1.108 nC
      - 14.9 mW
    * - 2
      - 11
-     - 0.862 nC
+     - 0.861 nC
      - 0.848 nC
      - 11.4 mW
    * - 3
@@ -494,7 +494,7 @@ The curve bows below a straight line, because the transducer keeps about
 half its motional amplitude from one period to the next. A fired period
 after one skipped period draws 34 to 48 % less than a steady one, and the one
 fired period of level 7, after 14 skipped ones, draws 0.434 nC. The
-straight-line residue is therefore 8.33 % of the level-0 charge on
+straight-line residue is therefore 8.32 % of the level-0 charge on
 transistors (8.19 % in the model), and the stretch row's 5 % is missed, as
 review finding DR10 expected. The curve is plotted in doc/power.png (make
 power-typ).

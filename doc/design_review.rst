@@ -123,7 +123,7 @@ in signoff/pending.
        residue against the 5 % of a stretch row.
      - minor
      - None that keeps the row.
-     - Power bench over the eight levels at tt: 8.33 % (signoff sim, power),
+     - Power bench over the eight levels at tt: 8.32 % (signoff sim, power),
        an expected miss of the stretch row (Power curve).
 
 2 Cases of the second review

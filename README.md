@@ -82,7 +82,7 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
 | logic_setup, logic_hold, logic_route | at least 0 ns, at least 0 ns, 0 | 72.548 ns, 0.119 ns, 0 | slow (setup), fast (hold), 5 % derate | signoff sim, flow, routed cal_ctrl |
-| charge_linearity (stretch), vddh charge per period against skip level | residue at most 5 % | 8.33 %, an expected miss (review finding DR10); 1.418 nC a steady period | tt | signoff sim, power, schematic |
+| charge_linearity (stretch), vddh charge per period against skip level | residue at most 5 % | 8.32 %, an expected miss (review finding DR10); 1.417 nC a steady period | tt | signoff sim, power, schematic |
 | supply_vddh_min, supply_vddh_max, supply_overlap, supply_swing (own, and _fast) | pad within 3.0 to 3.6 V, 0 ns, at least 1.9 | 3.153 to 3.405 V, 0 ns, 2.063; 3.138 to 3.417 V, 0 ns, 2.072 | tt; ff_hot at 0 C from 3.3 V | signoff sim, supply, schematic, 200 pF and 1 ohm per channel |
 
 rst_n must be held for about 4 us after the supplies and ibias are applied,
