@@ -599,10 +599,11 @@ has been made on the current circuit.
      - A CPU share for each bench, 195 core-minutes in all with tracking,
        no single run above 20 CPU-minutes.
      - Each bench's CPU time against its share, in the record of CPU time,
-       section 8: run. skip_gen_seed, the fire path benches and the model
-       with its fault come within their shares; the channel and trim runs
-       miss theirs, and CI still needs about 260 core-minutes (pending rows
-       channel_cpu_time, trim_cpu_time and ci_core_minutes).
+       section 8: run. skip_gen_seed, the fire path and power benches and
+       the model with its fault come within their shares; the channel, trim
+       and code_change runs miss theirs, and CI still needs about 255
+       core-minutes (pending rows channel_cpu_time, trim_cpu_time,
+       code_change_cpu_time and ci_core_minutes).
    * - RC2
      - The trim is set once. On the extracted core at code 128 and tt, tap 8
        moves 0.26 ns per mV of vdd and 0.11 ns per kelvin, so a 7 mV sag or
