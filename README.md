@@ -132,6 +132,7 @@ The other targets make the records outside CI:
     make trim-range        # tap 8 delay at codes 0, 16, 239 and 255
     make tap-plot          # trim bench at three corners, then doc/tap_error.png
     make channel-accuracy  # channel at tt, step and tolerances halved
+    make channel-code-change  # channel at tt, phase code changed just after a tap 0 edge
     make flow              # cal_ctrl through the OpenROAD flow to GDS
     make power-typ         # power bench at tt, then doc/power.png
     make power-settle      # power bench with a longer lead-in, and a halved step
