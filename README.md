@@ -106,7 +106,10 @@ The waveforms of a channel run at typical are in doc/channel_tt.png, made by
 make channel-typ at 09611f3 in a fresh clone with an empty HOME (extracted
 dtc_core, phase error 0.344 ns, idd 148.2 uA). That run's plot step failed
 at first because the run folder is named tt_skip_level_4.0; the Makefile now
-names it so, and the plot was drawn from that run's waveforms.
+names it so, and the plot was drawn from that run's waveforms. make
+channel-typ then ran end to end in a fresh clone with an empty HOME at
+37e4db5 (2,279 CPU-seconds, phase error 0.344 ns, idd 148.2 uA) and wrote
+the same plot.
 
 The rising error of each tap after trim, with no mismatch, is plotted in
 doc/tap_error.png by make tap-plot, from one trim run at 10 uA at each of
