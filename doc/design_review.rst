@@ -88,7 +88,15 @@ in signoff/pending.
        ff_hot, shortest carrier pulse 0.26 ns and 0 gate edges, see
        section 4. Phase and skip codes changed with en low in the channel
        model (logic bench): run; its carrier latch is ideal and cannot
-       show a runt. The channel case: not built.
+       show a runt. The channel case (make channel-code-change, tt,
+       extracted core): code 4 to 7 changed 1.51, 0.31 and 0.11 ns after a
+       tap 0 edge with en low for 6 periods, run once each. The first cut
+       the carrier to a 1.85 ns pulse and the other two left it whole, with
+       0 runts and 0 gate edges before the next fired period in all three,
+       and the LFSR fired 7 of 15 periods after the change (111011001010000)
+       in each. The delay between 0.31 and 1.51 ns that gives the shortest
+       pulse was not searched on the channel; the code_change bench
+       searches it from ideal taps.
    * - DR7
      - The dead-time floor was set at ff_hot, though the thick-oxide chain is
        fastest at 0 C.
