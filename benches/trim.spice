@@ -107,18 +107,9 @@ let launch   = firstrise + 2*period
 let readtime = launch + 1.5*period
 
 * Hold the step to 0.25 ns, which keeps the tap errors within 0.04 ns of
-* those at 0.05 ns. The slow ramps otherwise let it grow to 1 ns, which puts
-* them up to 0.5 ns off. The phase detector reads lags of tens of
-* picoseconds, which needs the truncation error to shorten the steps at
-* every sharp edge. Longer steps or a wider tolerance (trtol 70 with steps
-* of 0.3 ns) let it misread a tap 8 edge 0.46 ns early as slow.
-*
-* While tap 0 and the sampled tap are low, each sampler's tail node is held
-* by leakage alone, least at ss and 0 C. There a Newton step at a tap 0 edge
-* ended in a NaN, every smaller retry failed the same way, and that ended
-* the transient. 1 Tohm from every node to ground (rshunt) gives such nodes
-* a conductance and draws under 1.5 pA anywhere.
-option rshunt=1e12
+* those at 0.05 ns. The slow ramps otherwise let it grow to 1 ns; that puts
+* them up to 0.5 ns off, and a long step into a tap 0 edge can fail in a
+* way that no smaller retry recovers from, which ends the transient.
 stop when time > $&readtime
 tran 1n 12u 0 0.25n
 
@@ -522,26 +513,8 @@ set tranplot = $curplot
 delete all
 let index = 0
 while index < 17
-  let known = -1
   if index < count | index = 16
     let opcode = opcodes[index]
-    let earlier = 0
-    while earlier < index
-      if earlier < count & known < 0
-        if opcodes[earlier] = opcode
-          let known = earlier
-        end
-      end
-      let earlier = earlier + 1
-    end
-  end
-
-  * A code read twice takes its first operating point again.
-  if known >= 0
-    let opp[index] = opp[known]
-    let opn[index] = opn[known]
-  end
-  if known < 0 & (index < count | index = 16)
     let bit0 = supply*(opcode - 2*floor(opcode/2))
     let bit1 = supply*(floor(opcode/2) - 2*floor(opcode/4))
     let bit2 = supply*(floor(opcode/4) - 2*floor(opcode/8))

@@ -494,7 +494,7 @@ above a run alone.
      - 82
      - about 85
      - 45
-     - a shunt on every node, one operating point a code (below)
+     - none adopted (below)
    * - model, and the fault decode_carry
      - 6, now 4
      - 32
@@ -629,8 +629,7 @@ error refines every sharp edge, and tap_pattern at ff_hot (0.143 ns) has
      - 2.7 times the points
      -
 
-The deck keeps its settings. A code read twice now reuses its operating
-point, which saves about 2 s a run.
+The deck keeps its settings.
 
 8.3 code_change
 ...............

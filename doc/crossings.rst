@@ -112,11 +112,11 @@ farther from 250 ns than at the code above it, as read at its launch.
      - 0.123
      - 1
    * - ss_bcs_cold, 9.5 uA
-     - 64
-     - 6
-     - 0.711
-     - 0.126
-     - 1
+     - stopped
+     -
+     -
+     -
+     - (see below)
    * - ss_bcs_cold, 10.5 uA
      - 36
      - 6
@@ -228,15 +228,17 @@ LSB is a smaller share of the current, would end within code 235. That is an
 estimate from tt; no mismatch samples were run at the crossings. The trim is
 not recentred.
 
-The run at ss_bcs_cold with 9.5 uA stopped at first at 0.287 us with
-'timestep too small', as the whole solution turned NaN at a tap 0 edge
-(failure notes, section 19). The bench now places 1 Tohm from every node to
-ground, and the whole set of 24 runs above was made again with that deck
-(make trim-crossings, extracted core, two runs at a time). Every run gave the
-code and launch count of the table, and the stopped case locked at code 64,
-as the hand runs at other step limits had. Every row of the trim bench holds
-in every run that ended with a lock (step_mean 31.254 to 31.346 ns,
-tap_pattern at most 0.149 ns, false_lock 0).
+The run at ss_bcs_cold with 9.5 uA stopped at 0.287 us with 'timestep too
+small', as the whole solution turned NaN at a tap 0 edge (failure notes,
+section 19). With the step limit at 0.2 ns or 0.3 ns in place of 0.25 ns,
+by hand, it locked at code 64. With 1 Tohm from every node to ground
+(option rshunt) the whole set of 24 runs ran through (make trim-crossings,
+extracted core): every run gave the code and launch count of the table, the
+stopped case locked at code 64 with tap_error 0.711 ns and tap_pattern
+0.126 ns, and every row held. The same deck then stopped in the clean-clone
+CI run at cc2c18c, at ss_cold mismatch sample 8 (2.04 us, node ibias), which
+the deck without the shunt had passed, so the bench keeps its earlier
+settings and the case stays in signoff/pending.
 
 2.2 Earlier run, before the present detector, on the schematic
 ..............................................................

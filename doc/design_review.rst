@@ -51,9 +51,8 @@ in signoff/pending.
      - Crossings corrected, range sized with the bench's ibias source.
      - Trim bench at ff, wcs, 1.32 V, 70 C and at ss, bcs, 1.08 V, 0 C,
        with ibias 9.5, 10 and 10.5 uA (make trim-crossings, present
-       detector, extracted core): run, every row met, see Crossings,
-       section 2. The run at ss, bcs, 0 C with 9.5 uA stopped the
-       simulator until the bench gained a shunt on every node (RC5 below).
+       detector, extracted core): run, see Crossings, section 2. The run
+       at ss, bcs, 0 C with 9.5 uA stops the simulator (RC5 below).
    * - DR4
      - With vddh before vdd the cross-coupled shifters pulled the legs up,
        giving gate edges before calibration.
@@ -646,7 +645,10 @@ has been made on the current circuit.
      - One deck setting that carries every crossing.
      - The trim bench with 1 Tohm from every node to ground (option rshunt)
        at all 24 trim crossings (make trim-crossings): run, every row met,
-       the stopped case locked at code 64. The runs of CI keep their codes.
+       the stopped case locked at code 64. The same deck stopped at ss_cold
+       mismatch sample 8 in the clean-clone CI run at cc2c18c, so the bench
+       keeps its earlier settings and the case is open (pending row
+       crossings).
    * - RC6
      - The channel deck stopped with 'timestep too small' at an edge of
        tap 0 at tt with ref at 40 % duty and 10 ns edges, and with vdd fed

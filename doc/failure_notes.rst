@@ -362,13 +362,15 @@ trim runs of CI has. With ngspice's debug output the failing step reads 'non-con
 ibias is nan': the whole solution turns NaN at a tap 0 rising edge, and
 ibias is only the first unknown that the convergence test checks. While tap 0
 and the sampled tap are low, the tail node of each of the detector's
-samplers is held by leakage alone, least at ss and 0 C. The trim bench now
-places 1 Tohm from every node to ground (option rshunt), which draws under
-1.5 pA anywhere, and the case runs through and locks at code 64. The shunt
-also moves where the steps fall, so the tail node is the likely trigger
-rather than a proven one. The runs of CI kept their codes with the shunt,
-and every figure moved by 0.006 ns at most (signoff sim, trim, tt, ss_cold,
-ff_hot, both false-lock cases and three samples at tt).
+samplers is held by leakage alone, least at ss and 0 C. With 1 Tohm from
+every node to ground (option rshunt), which draws under 1.5 pA anywhere,
+the case ran through and locked at code 64, and so did every other trim
+crossing. In the clean-clone CI run at cc2c18c the same deck stopped at
+ss_cold mismatch sample 8 at 2.04 us, again at node ibias, where the deck
+without the shunt had locked in every CI run. The shunt moves where the
+steps fall, and that, not the tail node alone, decides which runs stop. The
+bench keeps its earlier settings, raising the iteration limit (itl4 40) did
+not help either, and the cases stay listed in signoff/pending.
 
 20 Channel phase error set by the step limit
 --------------------------------------------
