@@ -19,10 +19,9 @@ REFERENCE_UNITS = 95
 PERIODS         = 240
 LEVELS          = 8
 
-# The line bench found a launch 125 ns after a code step 0.4 to 1.1 LSB from
-# settled (design review, DR9), which a single time constant of 30 ns
-# matches. No block run of this bench measures it.
-BIAS_TAU_NS = 30.0
+# The settling run steps the extracted core from the upper fit code to the
+# lower one, the largest step that the bench's own runs have settled.
+SETTLE_STEP = (FIT_CODES[1], FIT_CODES[0])
 
 # Butterworth-Van Dyke transducer of the specification, and the body diode
 # drop of the bridge switches
@@ -114,11 +113,13 @@ TIMING_NAMES = {
 NODE_CAP_PF = 1.5
 
 
-def corner_parameters(edges, detector, timing, decode):
+def corner_parameters(edges, detector, timing, decode, settling):
     parameters = {
         "base_units":       blocks.BASE_LSB,
         "reference_units":  REFERENCE_UNITS,
-        "bias_tau_ns":      BIAS_TAU_NS,
+        "bias_tau_ns":      settling["bias_tau_ns"],
+        "bias_tail_tau_ns": settling["bias_tail_tau_ns"],
+        "bias_tail_share":  settling["bias_tail_share"],
         "detector_flip_ns": detector["flip_ps"] / 1000.0,
         "late_flip_ns":     detector.get("late_flip_ps", 0.0) / 1000.0,
         "decide_ns":        detector["decide_ns"],
@@ -205,11 +206,13 @@ def main():
     vddh   = float(os.environ["SIGNOFF_VDDH"])
 
     edges    = blocks.line_edges(folder, list(FIT_CODES))
+    settling, residues, fitted = blocks.bias_settling(
+        folder, *SETTLE_STEP, edges, fit_edges(edges, FIT_CODES), reference=REFERENCE_UNITS)
     detector = blocks.detector_flip(folder)
     timing   = blocks.fire_path_timing(folder)
     decode   = blocks.decode_table(folder)
 
-    parameters     = corner_parameters(edges, detector, timing, decode)
+    parameters     = corner_parameters(edges, detector, timing, decode, settling)
     parameter_file = os.path.join(folder, "model.params")
     write_parameters(parameter_file, parameters, corner)
 
@@ -217,6 +220,11 @@ def main():
     lock  = model["lock_code"]
     extracted = blocks.line_edges(folder, [lock])[lock]["rise_ns"]
 
+    for launch, (measured, model_share) in enumerate(zip(residues, fitted), start=1):
+        print(f"settle_launch_{launch}_extracted_pct = {100.0 * measured:.3f}")
+        print(f"settle_launch_{launch}_model_pct = {100.0 * model_share:.3f}")
+    for name in ("bias_tau_ns", "bias_tail_tau_ns", "bias_tail_share"):
+        print(f"{name} = {settling[name]:.4g}")
     print(f"lock_code = {lock}")
     print(f"cal_periods = {model['cal_periods']:.2f}")
     for level in range(LEVELS):

@@ -350,7 +350,7 @@ def launch_edges(columns, vdd, launch, begin):
     return rise, fall
 
 
-def line_deck(settings, code, ibias_ua, coarse, stop, files, step, reltol=None):
+def line_deck(settings, code, ibias_ua, coarse, stop, files, step, reltol=None, next_code=None, step_at=1.0):
     if coarse:
         options = f".option reltol={reltol}" if reltol else ""
         run = "\n".join([f"tran 0.1n {stop:.6e} 0 {step:.3e}",
@@ -370,6 +370,7 @@ def line_deck(settings, code, ibias_ua, coarse, stop, files, step, reltol=None):
         "HEADER": settings["header"], "NETLIST": settings["netlist"],
         "KIT_CELLS": kit_cells(["sg13g2_buf_1"], settings["netlist"]),
         "SETTINGS": options, "IBIAS_UA": f"{ibias_ua:g}", "CODE": code,
+        "NEXT_CODE": code if next_code is None else next_code, "STEP_AT": f"{step_at:.6e}",
         "REF_PWL": pwl(points), "RUN": run})
 
 
@@ -501,6 +502,140 @@ def line_edges(folder, codes, ibias_ua=10.0):
                              "fall_ns": [delay * 1e9 for delay in first[1]],
                              "settle_ps": move * 1e12}
     return result
+
+
+# ----------------------------------------------------------------------------
+# Bias settling after a code step
+# ----------------------------------------------------------------------------
+
+# The step comes at the ref fall of launch 7, where cal_ctrl would set a new
+# code, and the four launches after it are measured against the settled
+# lines of both codes.
+STEP_LAUNCH     = 7
+SETTLE_LAUNCHES = 4
+
+# fit grid: time constant of the bias lines, of the tail, and the tail's share
+FIT_TAUS        = np.arange(5.0, 301.0, 2.0)
+FIT_TAIL_TAUS   = np.concatenate([np.arange(100.0, 1000.0, 10.0), np.arange(1000.0, 4001.0, 100.0)])
+FIT_TAIL_SHARES = np.arange(0.0, 0.5001, 0.005)
+FIRST_WEIGHT    = 10.0
+
+
+def effective_code(delay_ns, line, ibias_ua, base, reference):
+    """Code whose settled line gives a tap 0 to tap 8 delay.
+
+    line holds the tap 0 to tap 8 part of the fitted line: its fixed part
+    offset_ns and its ramp charge charge_fc, so that the delay is offset +
+    charge / I with I in uA.
+    """
+    ramp = delay_ns - line["offset_ns"]
+    if ramp <= 0.0:
+        raise BlockError(f"a delay of {delay_ns:.3f} ns lies below the line's fixed part")
+    return line["charge_fc"] / ramp * reference / ibias_ua - base
+
+
+def step_residues(delays_ns, start_code, end_code, line, ibias_ua, base, reference):
+    """Share of a code step left in each launch after it, from its delays."""
+    if start_code == end_code:
+        raise BlockError("a settling step needs two codes")
+    residues = []
+    for delay in delays_ns:
+        code = effective_code(delay, line, ibias_ua, base, reference)
+        residues.append((code - end_code) / (start_code - end_code))
+    return residues
+
+
+def launch_residues(tau, tail_tau, tail_share, lead_ns, line_ns, launches):
+    """Residue seen by each launch after a step, for the model's settling.
+
+    A launch leaves half a period after the step, and its edge meets the
+    stages from tap 0 to tap 8 one after another, so the launch sees the
+    residue averaged over its own passage down the line.
+    """
+    tau, tail_tau, tail_share = (np.asarray(value, dtype=float) for value in (tau, tail_tau, tail_share))
+    residues = []
+    for launch in range(launches):
+        begin = PERIOD * 1e9 * (launch + 0.5) + lead_ns
+        end = begin + line_ns
+
+        def share(constant):
+            return constant / line_ns * (np.exp(-begin / constant) - np.exp(-end / constant))
+
+        residues.append((1.0 - tail_share) * share(tau) + tail_share * share(tail_tau))
+    return residues
+
+
+def fit_settling(residues, lead_ns, line_ns):
+    """Time constants and tail share whose launch residues match the measured.
+
+    The match is in the logarithm of each residue, so the small late ones
+    count too. The first launch, which the search reads after its small
+    steps, weighs ten times as much as each later one.
+    """
+    if len(residues) < 3:
+        raise BlockError(f"{len(residues)} launch residues cannot set three settling parameters")
+    measured = np.asarray(residues, dtype=float)
+    if not np.all(np.isfinite(measured)) or np.any(measured <= 0.0) or np.any(measured >= 1.0):
+        raise BlockError(f"launch residues {list(residues)} do not lie between 0 and 1")
+    tau, tail_tau, tail_share = np.meshgrid(FIT_TAUS, FIT_TAIL_TAUS, FIT_TAIL_SHARES, indexing="ij")
+    model = launch_residues(tau, tail_tau, tail_share, lead_ns, line_ns, len(residues))
+    weights = [FIRST_WEIGHT] + [1.0] * (len(residues) - 1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = sum(weight * (np.log(np.maximum(part, 1e-300)) - np.log(value)) ** 2
+                    for weight, part, value in zip(weights, model, measured))
+    error = np.where(tail_tau > tau, error, np.inf)
+    best = np.unravel_index(np.argmin(error), error.shape)
+    fitted = {"bias_tau_ns": float(tau[best]), "bias_tail_tau_ns": float(tail_tau[best]),
+              "bias_tail_share": float(tail_share[best])}
+    check = launch_residues(fitted["bias_tau_ns"], fitted["bias_tail_tau_ns"], fitted["bias_tail_share"],
+                            lead_ns, line_ns, len(residues))
+    if abs(float(check[0]) / measured[0] - 1.0) > 0.05:
+        raise BlockError(f"the settling fit gives {float(check[0]):.4f} on the first launch, "
+                         f"measured {measured[0]:.4f}")
+    return fitted, [float(value) for value in check]
+
+
+def bias_settling(folder, start_code, end_code, edges, fitted, ibias_ua=10.0,
+                  base=BASE_LSB, reference=95):
+    """Launch residues after a step from start_code to end_code, and their fit.
+
+    The run starts from the running state that line_edges wrote for
+    start_code, so line_edges must have run at that code in the same folder.
+    edges holds line_edges' result at both codes, and fitted the line fit of
+    the model bench (rise_charge_fc_k and rise_offset_ns_k).
+    """
+    settings = corner()
+    stem = f"line_step{start_code}_{end_code}"
+    files = {"state": f"line_code{start_code}.ic", "waves": f"{stem}.txt"}
+    if not os.path.isfile(os.path.join(folder, files["state"])):
+        raise BlockError(f"no running state {files['state']} of code {start_code}")
+    for code in (start_code, end_code):
+        if code not in edges:
+            raise BlockError(f"no settled edges of code {code}")
+
+    step_at = REF_FIRST + STEP_LAUNCH * PERIOD + REF_EDGE + REF_HIGH - RESTART
+    last = STEP_LAUNCH + SETTLE_LAUNCHES
+    longest = max(edges[start_code]["rise_ns"][-1], edges[end_code]["rise_ns"][-1]) * 1e-9
+    stop = REF_FIRST + last * PERIOD - RESTART + longest + LINE_MARGIN
+    run_first_passing(folder, stem, [
+        line_deck(settings, start_code, ibias_ua, False, stop, files, step,
+                  next_code=end_code, step_at=step_at) for step in FINE_STEPS],
+        [files["waves"]])
+    columns = read_columns(os.path.join(folder, files["waves"]), LINE_VECTORS, settings["vdd"])
+
+    taps = [columns[f"v(tap{k})"] for k in range(TAPS)]
+    delays = []
+    for launch in range(STEP_LAUNCH + 1, last + 1):
+        start = REF_FIRST + launch * PERIOD - RESTART - REF_EDGE
+        _, rise = edge_chain(columns["time"], columns["v(ref)"], taps, settings["vdd"] / 2, start, True)
+        delays.append((rise[-1] - rise[0]) * 1e9)
+    line = {"charge_fc": fitted["rise_charge_fc_8"] - fitted["rise_charge_fc_0"],
+            "offset_ns": fitted["rise_offset_ns_8"] - fitted["rise_offset_ns_0"]}
+    residues = step_residues(delays, start_code, end_code, line, ibias_ua, base, reference)
+    lead = edges[end_code]["rise_ns"][0]
+    span = edges[end_code]["rise_ns"][-1] - lead
+    parameters, model = fit_settling(residues, lead, span)
+    return parameters, residues, model
 
 
 # ----------------------------------------------------------------------------

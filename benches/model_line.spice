@@ -1,6 +1,6 @@
-alpen-beam model parameters: tap edges of dtc_core at one trim code
+alpen-beam model parameters: tap edges of dtc_core at one trim code or after a step
 * ============================================================================
-* model_line.spice  tap edges of dtc_core at a fixed code
+* model_line.spice  tap edges of dtc_core at a fixed code or after a step
 * ============================================================================
 
 * Deck template of model_blocks.py, which fills the marked fields. The deck
@@ -23,6 +23,19 @@ alpen-beam model parameters: tap edges of dtc_core at one trim code
 .param bit6     = {vdd*(floor(code/64) - 2*floor(code/128))}
 .param bit7     = {vdd*(floor(code/128) - 2*floor(code/256))}
 
+* The settling run steps the code to next_code at step_at; the other runs
+* keep it.
+.param next_code = @NEXT_CODE@
+.param step_at   = @STEP_AT@
+.param next0    = {vdd*(next_code - 2*floor(next_code/2))}
+.param next1    = {vdd*(floor(next_code/2) - 2*floor(next_code/4))}
+.param next2    = {vdd*(floor(next_code/4) - 2*floor(next_code/8))}
+.param next3    = {vdd*(floor(next_code/8) - 2*floor(next_code/16))}
+.param next4    = {vdd*(floor(next_code/16) - 2*floor(next_code/32))}
+.param next5    = {vdd*(floor(next_code/32) - 2*floor(next_code/64))}
+.param next6    = {vdd*(floor(next_code/64) - 2*floor(next_code/128))}
+.param next7    = {vdd*(floor(next_code/128) - 2*floor(next_code/256))}
+
 * ----------------------------------------------------------------------------
 * Supply, bias and reference
 * ----------------------------------------------------------------------------
@@ -38,14 +51,14 @@ rref      refdrive  ref       50
 * ----------------------------------------------------------------------------
 * Trim bits through kit buffers, as cal_ctrl's pins drive them
 * ----------------------------------------------------------------------------
-vtrim0    trimset0  0         {bit0}
-vtrim1    trimset1  0         {bit1}
-vtrim2    trimset2  0         {bit2}
-vtrim3    trimset3  0         {bit3}
-vtrim4    trimset4  0         {bit4}
-vtrim5    trimset5  0         {bit5}
-vtrim6    trimset6  0         {bit6}
-vtrim7    trimset7  0         {bit7}
+vtrim0    trimset0  0         pwl(0 {bit0} {step_at} {bit0} {step_at+1n} {next0})
+vtrim1    trimset1  0         pwl(0 {bit1} {step_at} {bit1} {step_at+1n} {next1})
+vtrim2    trimset2  0         pwl(0 {bit2} {step_at} {bit2} {step_at+1n} {next2})
+vtrim3    trimset3  0         pwl(0 {bit3} {step_at} {bit3} {step_at+1n} {next3})
+vtrim4    trimset4  0         pwl(0 {bit4} {step_at} {bit4} {step_at+1n} {next4})
+vtrim5    trimset5  0         pwl(0 {bit5} {step_at} {bit5} {step_at+1n} {next5})
+vtrim6    trimset6  0         pwl(0 {bit6} {step_at} {bit6} {step_at+1n} {next6})
+vtrim7    trimset7  0         pwl(0 {bit7} {step_at} {bit7} {step_at+1n} {next7})
 rtrim0    trimset0  trimin0   1k
 rtrim1    trimset1  trimin1   1k
 rtrim2    trimset2  trimin2   1k

@@ -29,7 +29,7 @@ module alpen_beam_model #(
 
     localparam int TAPS = 9;
 
-    real base_units, reference_units, bias_tau_ns;
+    real base_units, reference_units, bias_tau_ns, bias_tail_tau_ns, bias_tail_share;
     real rise_charge_fc [TAPS], rise_offset_ns [TAPS];
     real fall_charge_fc [TAPS], fall_offset_ns [TAPS];
     real detector_flip_ns, late_flip_ns, decide_ns;
@@ -65,6 +65,8 @@ module alpen_beam_model #(
         if      (name == "base_units")        base_units       = number;
         else if (name == "reference_units")   reference_units  = number;
         else if (name == "bias_tau_ns")       bias_tau_ns      = number;
+        else if (name == "bias_tail_tau_ns")  bias_tail_tau_ns = number;
+        else if (name == "bias_tail_share")   bias_tail_share  = number;
         else if (name == "detector_flip_ns")  detector_flip_ns = number;
         else if (name == "late_flip_ns")      late_flip_ns     = number;
         else if (name == "decide_ns")         decide_ns        = number;
@@ -93,7 +95,7 @@ module alpen_beam_model #(
 
     // A file that misses a name leaves its value at zero, which the count
     // below refuses rather than simulating a line with no delay.
-    localparam int PARAMETER_COUNT = 4 * TAPS + 8 + 25;
+    localparam int PARAMETER_COUNT = 4 * TAPS + 8 + 27;
 
     initial begin : read_parameters
         int    file;
@@ -117,23 +119,38 @@ module alpen_beam_model #(
     // ------------------------------------------------------------------------
 
     // The trim current is the base plus code times one LSB, both mirrored
-    // from ibias, and it settles to a new code with the bias lines' time
-    // constant.
+    // from ibias. After a code step it settles in two parts: most of the
+    // step with the bias lines' time constant, and a share with the slower
+    // tail of the DAC's gate node.
     logic [7:0] trim;
-    real code_start = 128.0, code_goal = 128.0, code_time = 0.0;
+    real code_goal = 128.0, code_time = 0.0;
+    real lines_left = 0.0, tail_left = 0.0;
+
+    function automatic real lines_residue();
+        return lines_left * $exp(-($realtime - code_time) / bias_tau_ns);
+    endfunction
+
+    function automatic real tail_residue();
+        return tail_left * $exp(-($realtime - code_time) / bias_tail_tau_ns);
+    endfunction
 
     function automatic real settled_code();
-        return code_goal + (code_start - code_goal) * $exp(-($realtime - code_time) / bias_tau_ns);
+        return code_goal + lines_residue() + tail_residue();
     endfunction
 
     function automatic real trim_current_ua();
         return ibias_ua * (base_units + settled_code()) / reference_units;
     endfunction
 
-    always @(trim) begin
-        code_start = settled_code();
+    always @(trim) begin : step_code
+        real goal, lines_now, tail_now;
+        goal       = (^trim === 1'bx) ? 128.0 : real'(trim);
+        lines_now  = lines_residue();
+        tail_now   = tail_residue();
+        lines_left = lines_now + (1.0 - bias_tail_share) * (code_goal - goal);
+        tail_left  = tail_now + bias_tail_share * (code_goal - goal);
         code_time  = $realtime;
-        code_goal  = (^trim === 1'bx) ? 128.0 : real'(trim);
+        code_goal  = goal;
     end
 
     // ------------------------------------------------------------------------

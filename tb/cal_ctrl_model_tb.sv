@@ -81,7 +81,7 @@ module cal_ctrl_model_tb;
     endfunction
 
     // ibias that puts the settled line at a given delay for a given code
-    function automatic real bias_for(input int code, input real delay_ns);
+    function automatic real bias_for(input real code, input real delay_ns);
         return (u_model.rise_charge_fc[8] - u_model.rise_charge_fc[0]) * u_model.reference_units
              / ((delay_ns - u_model.rise_offset_ns[8] + u_model.rise_offset_ns[0])
                 * (u_model.base_units + code));
@@ -183,12 +183,21 @@ module cal_ctrl_model_tb;
     // Cases
     // ------------------------------------------------------------------------
 
-    real bias, took;
+    real bias, took, sweep_worst, tau_fitted, tail_fitted;
     int  expected;
 
     initial begin
         rst_n = 1'b0;
         #1;
+
+        // The cases below keep the single 30 ns settling that they were set
+        // for, under which every search ends on the last slow code. The
+        // corner's own settling, fitted to the extracted core, is swept at
+        // the end.
+        tau_fitted              = u_model.bias_tau_ns;
+        tail_fitted             = u_model.bias_tail_share;
+        u_model.bias_tau_ns     = 30.0;
+        u_model.bias_tail_share = 0.0;
 
         // calibration at this corner, three ibias and several release phases
         start(10.0, 10.0);
@@ -288,13 +297,37 @@ module cal_ctrl_model_tb;
         // With a slow bias the trial at the last slow code, reached from 8
         // codes above, still reads fast, so the search ends one low and only
         // the reread of c + 1 after the end check finds the last slow code.
-        u_model.bias_tau_ns = 60.0;
+        u_model.bias_tau_ns     = 60.0;
+        u_model.bias_tail_share = 0.0;
         bias = bias_for(104, PERIOD + u_model.detector_flip_ns + 0.05);
         start(bias, 10.0);
         expect_done("slow bias, reread after the end check", 40, last_slow_code(bias));
         $display("%-34s search ended on %0d", "", search_code);
         if (search_code !== 8'(last_slow_code(bias) - 1))
             fail("case setup: the search did not end one code low");
+
+        // The crossing swept through code 168 in fiftieths of a code, with
+        // this corner's settling. Each search must end within 32 periods,
+        // within one code of the last slow code.
+        u_model.bias_tau_ns     = tau_fitted;
+        u_model.bias_tail_share = tail_fitted;
+        sweep_worst = 0.0;
+        for (int step = 0; step <= 50; step++) begin
+            bias = bias_for(168.0 + 0.02 * step, PERIOD + u_model.detector_flip_ns);
+            start(bias, 60.0);
+            expected = last_slow_code(bias);
+            while (done_time < 0.0 && $realtime - release_time < 40 * PERIOD)
+                @(negedge ref_clk);
+            took = (done_time - release_time) / PERIOD;
+            if (done_time < 0.0 || took > 32.0)
+                fail($sformatf("crossing at %0.2f: no cal_done within 32 periods", 168.0 + 0.02 * step));
+            else if (u_model.trim > expected + 1 || u_model.trim + 1 < expected)
+                fail($sformatf("crossing at %0.2f: code %0d, last slow code %0d",
+                               168.0 + 0.02 * step, u_model.trim, expected));
+            else if (took > sweep_worst)
+                sweep_worst = took;
+        end
+        $display("%-34s worst cal_periods %5.2f", "crossing swept through 168", sweep_worst);
 
         $display("failures = %0d", failures);
         $finish;

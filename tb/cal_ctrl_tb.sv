@@ -260,13 +260,27 @@ module cal_ctrl_tb;
         release_time = $realtime;
         expect_done("reset mid search", 90.4, 32);
 
-        // a 64 LSB rise leaves a residue that makes a code 0.05 ns too fast
-        // read slow; the end check still passes within one LSB
+        // a 64 LSB rise leaves a residue on its third launch that makes a
+        // code 0.05 ns too fast read slow; the end check still passes within
+        // one LSB
         boundary = (PERIOD - 0.05) * (BASE_LSB + 192.0) / PERIOD - BASE_LSB;
-        start(boundary, 75.0, MODEL, 10.0);
+        start(boundary, 150.0, MODEL, 10.0);
         expect_done("boundary after bit 6", boundary, 32);
         if (trim !== 8'd192)
             fail($sformatf("boundary case: code %0d, bit 6 did not flip as the case intends", trim));
+
+        // The bit 3 trial at 168 is read on the first launch after the step
+        // down from 176 and reads fast, so the search ends two codes low, and
+        // c + 2 = 169, read after a step up from 166, still reads slow. The end
+        // check moves the code up instead of repeating the same search.
+        start(168.8, 150.0, MODEL, 10.0);
+        expect_done("bit 3 read fast, c + 2 slow", 168.8, 32);
+
+        // The mirror case: the bit 3 trial at 152, read after the step up from
+        // 144, reads slow, and c - 1 = 151 reads fast after the step down from
+        // 153, so the end check moves the code down.
+        start(150.7, 150.0, MODEL, 10.0);
+        expect_done("bit 3 read slow, c - 1 fast", 150.7, 32);
 
         // The first fast code is 103 and the bias settles slowly, so the bit 1
         // trial at 102 reads fast and is dropped. The end check passes on 100,

@@ -104,4 +104,5 @@ def test_parameter_file_needs_a_full_decode_table(tmp_path):
         model_bench.corner_parameters(edges_from([1.0] * 9, [1000.0] * 9),
                                       {"flip_ps": 10.0, "decide_ns": 0.4},
                                       {name: 1.0 for name in model_bench.TIMING_NAMES.values()},
-                                      [[1] * 15] * 7)
+                                      [[1] * 15] * 7,
+                                      {"bias_tau_ns": 60.0, "bias_tail_tau_ns": 260.0, "bias_tail_share": 0.05})

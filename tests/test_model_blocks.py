@@ -536,3 +536,77 @@ def test_kit_cells_adds_only_what_the_netlist_lacks(tmp_path, stand_in):
     assert text.startswith(".subckt sg13g2_buf_1") and "sg13g2_inv_1" not in text
     with pytest.raises(BlockError):
         model_blocks.kit_cells(["sg13g2_nokit_1"], str(netlist))
+
+
+# ----------------------------------------------------------------------------
+# Bias settling
+# ----------------------------------------------------------------------------
+
+SETTLE_LINE = {"charge_fc": 2.0e5, "offset_ns": 20.0}
+
+
+def settled_delay(code, ibias_ua=10.0):
+    current = ibias_ua * (model_blocks.BASE_LSB + code) / 95
+    return SETTLE_LINE["offset_ns"] + SETTLE_LINE["charge_fc"] / current
+
+
+def test_effective_code_inverts_the_line():
+    for code in (80.0, 160.0, 171.5):
+        found = model_blocks.effective_code(settled_delay(code), SETTLE_LINE, 10.0, model_blocks.BASE_LSB, 95)
+        assert found == pytest.approx(code, abs=1e-9)
+
+
+def test_effective_code_below_the_fixed_part_fails():
+    with pytest.raises(BlockError):
+        model_blocks.effective_code(19.0, SETTLE_LINE, 10.0, model_blocks.BASE_LSB, 95)
+
+
+@pytest.mark.parametrize("start, end", [(160, 80), (80, 160)])
+def test_step_residues_in_both_directions(start, end):
+    # 5 % and 1 % of the step still left, either way
+    delays = [settled_delay(end + share * (start - end)) for share in (0.05, 0.01)]
+    residues = model_blocks.step_residues(delays, start, end, SETTLE_LINE, 10.0, model_blocks.BASE_LSB, 95)
+    assert residues == pytest.approx([0.05, 0.01], abs=1e-9)
+
+
+def test_step_residues_catch_a_swapped_step():
+    delays = [settled_delay(80 + 0.05 * 80)]
+    residues = model_blocks.step_residues(delays, 80, 160, SETTLE_LINE, 10.0, model_blocks.BASE_LSB, 95)
+    assert residues[0] == pytest.approx(0.95, abs=1e-9)
+
+
+def test_step_of_no_codes_fails():
+    with pytest.raises(BlockError):
+        model_blocks.step_residues([200.0], 80, 80, SETTLE_LINE, 10.0, model_blocks.BASE_LSB, 95)
+
+
+def test_launch_residues_fall_launch_by_launch():
+    residues = model_blocks.launch_residues(60.0, 260.0, 0.05, 30.0, 250.0, 4)
+    assert all(later < earlier for earlier, later in zip(residues, residues[1:]))
+    # one pole of 60 ns alone, first launch from 155 to 405 ns
+    alone = model_blocks.launch_residues(60.0, 260.0, 0.0, 30.0, 250.0, 1)[0]
+    assert alone == pytest.approx(60.0 / 250.0 * (np.exp(-155.0 / 60.0) - np.exp(-405.0 / 60.0)))
+
+
+def test_fit_settling_recovers_known_parameters():
+    known = model_blocks.launch_residues(61.0, 260.0, 0.05, 30.0, 250.0, 4)
+    fitted, model = model_blocks.fit_settling([float(value) for value in known], 30.0, 250.0)
+    assert fitted["bias_tau_ns"] == pytest.approx(61.0, abs=2.0)
+    assert fitted["bias_tail_tau_ns"] == pytest.approx(260.0, rel=0.1)
+    assert fitted["bias_tail_share"] == pytest.approx(0.05, abs=0.01)
+    assert model[0] == pytest.approx(float(known[0]), rel=0.02)
+
+
+def test_fit_settling_tells_a_slow_line_from_a_fast_one():
+    fast = model_blocks.launch_residues(30.0, 200.0, 0.02, 30.0, 250.0, 4)
+    slow = model_blocks.launch_residues(120.0, 400.0, 0.1, 30.0, 250.0, 4)
+    fitted_fast, _ = model_blocks.fit_settling([float(value) for value in fast], 30.0, 250.0)
+    fitted_slow, _ = model_blocks.fit_settling([float(value) for value in slow], 30.0, 250.0)
+    assert fitted_fast["bias_tau_ns"] < 40.0 < 100.0 < fitted_slow["bias_tau_ns"]
+
+
+@pytest.mark.parametrize("residues", [[0.05, 0.01], [0.05, -0.01, 0.002], [0.05, 0.01, float("nan")],
+                                      [1.2, 0.01, 0.002]])
+def test_fit_settling_of_too_few_or_garbled_residues_fails(residues):
+    with pytest.raises(BlockError):
+        model_blocks.fit_settling(residues, 30.0, 250.0)
