@@ -74,7 +74,7 @@ by 1.11 at the slow corner and by 0.89 at the fast corner, and reads the
 constraints above. The route violations are the detailed router's count after
 its last iteration, checked against its DRC report. The table below gives
 the figures of `signoff sim signoff/alpen_beam.toml flow --corner tt` at
-1784e9e. The cell figures come from the flow's final report of that run.
+f1d004e. The cell figures come from the flow's final report of that run.
 
 .. list-table::
    :header-rows: 1
@@ -84,31 +84,30 @@ the figures of `signoff sim signoff/alpen_beam.toml flow --corner tt` at
      - Value
      - Note
    * - Standard cells
-     - 298
-     - 22 flip-flops, 200 gates, 14 inverters, 24 clock inverters, 5 clock
-       buffers, 33 buffers of the flow's repair, no fill counted
+     - 389
+     - 24 flip-flops, 279 gates, 14 inverters, 24 clock inverters, 5 clock
+       buffers, 43 buffers of the flow's repair, no fill counted
    * - Cell area
-     - 3,525 um2
+     - 4,503 um2
      -
    * - Core area, utilisation
-     - 7,804 um2, 45.2 %
-     - die 125.1 by 125.1 um, with the platform's 17.5 um margin for the
+     - 10,001 um2, 45.0 %
+     - die 137.4 by 137.4 um, with the platform's 17.5 um margin for the
        power ring
    * - Setup slack, slow corner
-     - 72.548 ns
-     - from dec to bit_index[1], and 246.7 ns from register to register
-       (a query by hand on the same SPEF)
+     - 72.162 ns
+     - from dec to shift_count[0]
    * - Hold slack, fast corner
-     - 0.119 ns
+     - 0.120 ns
      - reset_meta to reset_sync_n
    * - Route violations
      - 0
      - 90 after the detailed router's first iteration, 0 after its fourth
 
-The routed netlist (6_final.v) passes both Icarus benches of cal_ctrl with
-the kit's zero-delay models (`make flow-logic`, failures 0 and unknown
-outputs 0). KLayout's minimal deck on 6_final.gds (`make flow-drc`) finds
-no width, spacing or via error. Its 15 findings are the density and coverage
+The routed netlist (6_final.v) of that run passes both Icarus benches of
+cal_ctrl with the kit's zero-delay models (`make flow-logic`, failures 0
+and unknown outputs 0). KLayout's minimal deck on its 6_final.gds (`make
+flow-drc`) finds no width, spacing or via error. Its 15 findings are the density and coverage
 rules of the whole block, since the flow places no metal fill.
 
 4 Not run

@@ -498,9 +498,18 @@ above a run alone.
    * - model, and the fault decode_carry
      - 6, now 4
      - 32
-     - about 20
+     - about 28
      - 20
-     - the fault reruns the model bench at tt alone
+     - the fault reruns the model bench at tt alone; the settling run of
+       the extracted core adds about 1.5 minutes a run (420 to 530 s a run,
+       five other runs beside it)
+   * - calibration
+     - 3
+     -
+     - about 21
+     - none
+     - added with the row cal_time_settling (400 to 430 s a run, five other
+       runs beside it)
    * - power
      - 1
      - 20

@@ -147,19 +147,44 @@ decision samples. The code is held from cal_done until the next reset.
 
    * - Periods after release
      - Step
-   * - 0 to 2
-     - reset synchronised; trim at code 128
-   * - 2 to 20
-     - bits 7 down to 0, a bit kept while the line reads slow; bits 6 and 5
-       take three periods, the others two
-   * - 20 to 24
-     - end check: code c - 1 must read slow and c + 2 fast; a rail code or a
-       failed check restarts the search with cal_done low
-   * - 24 to 26
-     - c + 1 read again after two settling periods and kept if it reads
-       slow, so the code is the last slow code
+   * - 0 to 3
+     - reset synchronised; trim at code 128, which bit 7 is decided on
+   * - 3 to 21
+     - bits 6 down to 0, a bit kept while the line reads slow; the trial of
+       bit 6 takes four periods, those of bits 5 and 4 three, the others two
+   * - 21 to 25
+     - end check: code c - 1 must read slow and c + 2 fast
+   * - 25 to 27
+     - c + 1 read again and kept if it reads slow, so the code is the last
+       slow code, or one code from it where a read falls within the share
+       of its step that is still settling
    * - 27
-     - cal_done rises; the fire path follows en from here
+     - cal_done rises, two periods later for each move of the end check;
+       the fire path follows en from here
+
+A launch still carries part of the code step before it, because the DAC's
+gate node and the line's bias settle over several launches. The extracted
+core keeps 2.95 to 3.77 % of an 80 LSB step on the first launch after
+it, 0.32 to 0.84 % on the second and 0.08 to 0.10 % on the third (signoff
+sim of the model bench at f1d004e, section 10). A read misses by that share of its
+step, so the larger trial steps are read on later launches. The small steps
+of bits 3 to 0 and of the end check are read on the first launch, and a
+search can still end a code or two from the last slow code. An end-check
+read that fails therefore moves c one code towards it (down when c - 1
+reads fast, up when c + 2 reads slow) and is read again, at most three
+times. A restart from code 128 would repeat the same reads on the same
+settling line. Two moves keep cal_done within 31 periods of the release,
+and a third takes it to 33. A rail code or a fourth failed read restarts
+the search with cal_done low.
+
+The calibration bench runs cal_ctrl's netlist on the extracted core with
+its phase detector and tap multiplexer, from the release of rst_n to
+cal_done (signoff sim, calibration, at f1d004e). At ff_hot the crossing
+lies just above code 168 near 10.41 uA from the bench's source. There the bit 3 trial at
+168 reads fast and 169, read after the step up from 166, reads slow, so the
+end check moves c from 167 to 168, and cal_done rises after 28.76 periods
+on code 168. At 10.405 and 10.415 uA it rises after 26.76 periods, on
+code 168 too.
 
 A second sampler takes tap 3 at each tap 0 edge, and a line that lags by
 more than about 1.33 periods counts as slow whatever tap 8 reads, so no bias
@@ -170,7 +195,10 @@ The channel model calibrated itself at ibias from 8 to 12 uA in steps of
 0.25 uA at each corner (make model-bias), with the results in the table
 below. No case ended on a false lock. At ff_hot below 8.75 uA the trim
 cannot reach one period even at code 255, and cal_done stays low. Every
-calibration that ended took 25.46 periods.
+calibration that ended took 26.46 periods, and ended within one code of
+the last slow code (6 of the 48 one code away, at 9.5 uA at every corner
+and at 8.75, 9 and 11.75 uA at ff_hot), with the settling that the model
+bench fits to the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -186,21 +214,21 @@ calibration that ended took 25.46 periods.
    * - tt
      - 204
      - 156
-     - 136
+     - 135
      - 101
      - 86
      - 60
    * - ss_cold
      - 146
      - 105
-     - 87
+     - 88
      - 57
      - 44
      - 22
    * - ff_hot
      - no lock
-     - 229
-     - 205
+     - 230
+     - 206
      - 164
      - 146
      - 115
@@ -231,9 +259,11 @@ with the other blocks as schematics.
      - CI 6d969f2, channel, level 4
    * - Calibration time from rst_n release
      - 32 periods
-     - 25.75 / 25.75 / 25.75 periods
+     - 26.75 periods (tt); 26.76 / 26.76 / 26.76 periods at 10 uA, 28.76
+       periods at ff_hot with 10.41 uA
      - extracted core
-     - CI 6d969f2, channel
+     - signoff sim at f1d004e, channel (level 4) and calibration (ss_cold
+       at a 0.2 ns step limit by hand, failure notes, section 29)
    * - Calibrated mean delay step
      - 30.94 to 31.56 ns
      - 31.27 / 31.28 / 31.26 ns
@@ -387,8 +417,8 @@ corner, extracted core).
 The drawn dtc_core measures 919 by 111 um (101,690 um2, signoff run of
 signoff/dtc_core.toml), with zero DRC errors and an LVS match. Its plot is
 doc/dtc_core_layout.png (make layout-plot). cal_ctrl, placed and routed by
-the stock OpenROAD flow, has a core of 7,804 um2 at 45 % utilisation (make
-flow, cal_ctrl layout record). The other blocks are not drawn. The table
+the stock OpenROAD flow, has a core of 10,001 um2 at 45 % utilisation
+(signoff sim of the flow bench at f1d004e, cal_ctrl layout record). The other blocks are not drawn. The table
 below estimates them from their device areas with a factor of two for
 wiring and guard rings.
 
@@ -403,7 +433,7 @@ wiring and guard rings.
      - 101,690 um2
      - drawn
    * - cal_ctrl
-     - 7,804 um2
+     - 10,001 um2
      - placed and routed
    * - hbridge
      - about 6,000 um2
@@ -415,11 +445,11 @@ wiring and guard rings.
      - about 3,000 um2
      - estimate: about 50 kit cells and the detector's latches
    * - channel
-     - about 120,000 um2
+     - about 123,000 um2
      - sum
 
 The array's half-wavelength pitch at 4 MHz is about 190 um, or 36,100 um2
-an element. The channel as drawn is about 3.3 times that area, and the
+an element. The channel as drawn is about 3.4 times that area, and the
 drawn core alone 2.8 times, so it does not fit under its element. Most of
 the core is the DAC's unit array of 18 um long devices, sized for 1.3 %
 threshold matching each. A channel that fits its pitch needs a smaller trim
@@ -553,8 +583,9 @@ the circuit's own. The other blocks follow their equations.
    * - Block
      - Model
    * - trim_dac
-     - trim current ibias (227 + code) / 95, settling to a new code with a
-       time constant of 30 ns
+     - trim current ibias (227 + code) / 95; after a code step most of the
+       step settles with one time constant and a share with a slower one,
+       fitted to the extracted core
    * - delay_line
      - each edge of each stage delayed by its own fixed part plus its ramp
        charge over the trim current, at the bias when the edge enters it
@@ -579,9 +610,45 @@ dtc_core at codes 80 and 160 (each tap's fixed part and ramp charge), the
 phase detector's flip point, the fire path from the tap multiplexer to the
 transducer (delays, dead times, on-resistances and the driver's charge),
 and skip_gen's decode gates in all 15 LFSR states at all eight levels. The
-bias time constant and the bridge nodes' capacitance (1.5 pF) are estimates
-and are not simulated by the bench. `make model-parameters` runs the bench
-at the three corners and copies the files.
+bias settling comes from a step of the extracted core from code 160 to 80
+at a falling ref edge: the two time constants and the slower one's share
+are fitted to the share of the step left in the four launches after it,
+with the first launch weighted most. The table below gives those shares.
+The bridge nodes' capacitance (1.5 pF) is an estimate and is not simulated
+by the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Share of the step left
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first launch, extracted / model
+     - 2.95 / 2.97 %
+     - 3.63 / 3.69 %
+     - 3.77 / 3.80 %
+   * - second launch, extracted / model
+     - 0.52 / 0.47 %
+     - 0.32 / 0.32 %
+     - 0.84 / 0.63 %
+   * - third launch, extracted / model
+     - 0.10 / 0.12 %
+     - 0.08 / 0.08 %
+     - 0.09 / 0.14 %
+   * - time constants, slower share
+     - 59 and 190 ns, 7.5 %
+     - 71 and 240 ns, 2 %
+     - 63 and 170 ns, 16 %
+
+The figures come from signoff sim of the model bench at each corner, at
+f1d004e. On transistors the search itself misses by more near code 168 at
+ff_hot than this fit gives. With the fitted settling the model's search
+never needs the end check's move there (logic bench, crossing swept
+through code 168), where the calibration bench of section 4 needs one.
+`make model-parameters` runs the bench at the three corners and copies the
+files.
 
 An array simulation instantiates alpen_beam_model once per element, with
 PARAMETER_FILE naming the corner's file and STEP_NS the step of the bridge

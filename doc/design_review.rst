@@ -37,8 +37,9 @@ in signoff/pending.
      - A stretched ref period or an out-of-range code ended the search at a
        wrong or rail code, and cal_done still rose.
      - serious
-     - An end check (see case R2.1 below). A rail code or a failed check
-       restarts the search with cal_done low.
+     - An end check (see case R2.1 below). A rail code, or a check read
+       that still fails after three moves of the code (RC7), restarts the
+       search with cal_done low.
      - Self-checking Icarus bench with dec forced low, forced high and
        alternating, and ref stretched in each launch, on RTL and netlist: run,
        0 failures. The same cases in cal_ctrl's bench around the channel
@@ -117,8 +118,8 @@ in signoff/pending.
    * - DR9
      - The bias settling left up to 0.8 LSB at the bit 6 decision.
      - major
-     - Bits 6 and 5 take three periods, and the bias settles to a quarter LSB
-       before each launch.
+     - The trials of bits 6, 5 and 4 are read on later launches (RC7), and
+       the bias settles to a quarter LSB before each launch.
      - Built into cal_ctrl and the trim bench's schedule. The trim bench
        prints the bias residual at each launch (bias_residual_lsb), and the
        line bench at fixed codes finds a launch 125 ns after a code step 0.4
@@ -658,6 +659,12 @@ has been made on the current circuit.
        state the ref duty, edge time and core-supply requirement within
        which the channel is shown to work.
      - Make targets for those cases: not built.
+   * - RC7
+     - At ff_hot near 10.41 uA, a settling read ended the search two codes
+       low, and every restart repeated it.
+     - serious
+     - Larger steps read later; a failed end-check read moves the code.
+     - cal_time_settling: run, 28.76 periods at most.
    * - TR1
      - Every read after a one-LSB step comes from a launch 125 ns after it,
        when the bias is 0.4 to 1.1 LSB from settled, so a bit 0 read that

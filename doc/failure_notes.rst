@@ -476,3 +476,33 @@ bench keeps gear, the default tolerance and the 0.25 ns limit.
 signoff sim refused `--at change_delay=...` on the channel deck while the
 parameter appeared only inside the .param expression of another parameter.
 The phase sources' PWL now uses change_delay itself.
+
+28 Calibration restarted for ever on a settling line
+----------------------------------------------------
+
+At ff_hot with 10.41 uA from the calibration bench's source, cal_ctrl's
+search on the extracted core read the bit 3 trial at 168 fast on the first
+launch after the step down from 176, although 168 is slow once settled, and
+ended on 167. The end check read 166 slow and 169, after the step up from
+166, slow as well, and restarted from code 128, which took the same path
+again, so cal_done never rose within the 44 periods of the run (signoff
+sim, calibration, at 2db6b77). A launch keeps a share of the step before
+it, because the DAC's gate node and the line's bias settle over several
+launches: 2.95 to 3.77 % of an 80 LSB step on the first launch on the
+extracted core (signoff sim, model, at f1d004e), where the search was
+planned for a tenth of an LSB. The trial of bit 6 is now read on the third
+launch after its step and those of bits 5 and 4 on the second, bit 7 is
+decided a period earlier on the code held since reset, and a failed
+end-check read moves the code one step towards it and reads again instead
+of restarting. The same case now ends on code 168 after 28.76 periods
+(signoff sim, calibration, at f1d004e).
+
+29 Calibration bench stopped at ss_cold
+---------------------------------------
+
+The calibration bench at ss_cold with 10 uA stopped with 'timestep too
+small' at 3.79 us, during the search, and ngspice recorded no node (signoff
+sim, calibration, at f1d004e). A copy of the deck with the step limit at
+0.2 ns in place of 0.25 ns, run by hand, ended on code 72 after 26.76
+periods. The cause was not found. The bench's row runs at ff_hot alone,
+where every run ended, so the deck keeps 0.25 ns.

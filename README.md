@@ -54,8 +54,9 @@ CI are in its report, build/signoff. The channel and trim rows below give
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
-| channel_tt, channel, phase error after calibration | at most 2.5 ns | 0.344 ns, 0.337 ns (level 0), 0.458 ns, 0.179 ns | tt, tt, ss_cold, ff_hot, level 4 unless named | signoff sim, channel, extracted core, step limit 0.5 ns |
-| cal_time, fired_fraction, idd_core | at most 32 periods, 0.0625, 300 uA | 25.75 periods; 0.033 (level 4), 0 (level 0); 148.4 uA (level 0) | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
+| channel_tt, channel, phase error after calibration | at most 2.5 ns | 0.320 ns at f1d004e; 0.337 ns (level 0), 0.458 ns, 0.179 ns with the search before it | tt, tt, ss_cold, ff_hot, level 4 unless named | signoff sim, channel, extracted core, step limit 0.5 ns |
+| cal_time, fired_fraction, idd_core | at most 32 periods, 0.0625, 300 uA | 26.75 periods at f1d004e (25.75 at every corner before it); 0.033 (level 4), 0 (level 0); 148.4 uA (level 0) | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
+| cal_time_settling (own), cal_done after reset release | at most 32 periods | 26.76, 28.76, 26.76 periods, each on code 168 | ff_hot at 10.405, 10.41 and 10.415 uA | signoff sim, calibration, extracted core, at f1d004e |
 | no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
 | channel, phase error with step limit and tolerances halved (review finding RV7) | moves by less than 0.1 ns | 0.252 ns against 0.344 ns | tt, level 4 | make channel-accuracy, extracted core |
 | channel, cal_time, step_mean, tap_error (CI) | as above | 0.458 ns worst (ss_cold); 25.75 periods; 31.28 ns; 1.031 ns worst of 24 samples (ss_cold) | tt, ss_cold, ff_hot | clean-clone CI run at 6d969f2, extracted core |
@@ -81,7 +82,7 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | dead_time | at least 1.0 ns | 1.53 ns least | crossings of the driver | make crossings, schematic |
 | output_swing | at least 1.9 | 2.001 to 2.014 | crossings of the driver | make crossings, schematic |
 | bridge_ron (own) | at most 8 ohm | 6.63 ohm | ss, 3.0 V, 70 C | make crossings, schematic |
-| logic_setup, logic_hold, logic_route | at least 0 ns, at least 0 ns, 0 | 72.548 ns, 0.119 ns, 0 | slow (setup), fast (hold), 5 % derate | signoff sim, flow, routed cal_ctrl |
+| logic_setup, logic_hold, logic_route | at least 0 ns, at least 0 ns, 0 | 72.162 ns, 0.120 ns, 0 | slow (setup), fast (hold), 5 % derate | signoff sim, flow, routed cal_ctrl at f1d004e |
 | charge_linearity (stretch), vddh charge per period against skip level | residue at most 5 % | 8.32 %, an expected miss (review finding DR10); 1.417 nC a steady period | tt | signoff sim, power, schematic |
 | supply_vddh_min, supply_vddh_max, supply_overlap, supply_swing (own, and _fast) | pad within 3.0 to 3.6 V, 0 ns, at least 1.9 | 3.153 to 3.405 V, 0 ns, 2.063; 3.138 to 3.417 V, 0 ns, 2.072 | tt; ff_hot at 0 C from 3.3 V | signoff sim, supply, schematic, 200 pF and 1 ohm per channel |
 
