@@ -133,6 +133,13 @@ clamped capacitance in parallel with 500 ohm, 99.5 uH and 15.9 pF in series.
 rst_n must be held for about 4 us after the supplies and ibias are applied,
 while the bias source charges the DAC's gates.
 
+The channel is shown on transistors with ref fed through 50 ohm with 2 ns
+edges and 50 % duty, and vdd from a stiff source. With ref through 500 ohm
+and vdd through 0.5 ohm without decoupling, the transistor run of the whole
+channel fails. At ss_cold it stops in ngspice with 'timestep too small' at
+an edge of tap 0 before calibration, and at ff_hot it calibrates and then
+stops in the same way while firing.
+
 4 Calibration sequence
 ----------------------
 

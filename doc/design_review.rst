@@ -658,7 +658,9 @@ has been made on the current circuit.
      - Find whether the circuit or the numerics cause it, mend it, and
        state the ref duty, edge time and core-supply requirement within
        which the channel is shown to work.
-     - Make targets for those cases: not built.
+     - Datasheet, section 3: the sources with which the channel is shown,
+       and ref through 500 ohm with vdd through 0.5 ohm as failing. Make
+       targets for those cases: not built.
    * - RC7
      - At ff_hot near 10.41 uA, a settling read ended the search two codes
        low, and every restart repeated it.

@@ -54,7 +54,7 @@ CI are in its report, build/signoff. The channel and trim rows below give
 
 | Row | Specification | Figure | Corners | Run |
 |---|---|---|---|---|
-| channel_tt, channel, phase error after calibration | at most 2.5 ns | 0.320 ns at f1d004e; 0.337 ns (level 0), 0.458 ns, 0.179 ns with the search before it | tt, tt, ss_cold, ff_hot, level 4 unless named | signoff sim, channel, extracted core, step limit 0.5 ns |
+| channel_tt, channel, phase error after calibration | at most 2.5 ns | 0.320 ns at f1d004e; 0.337 ns (level 0), 0.458 ns, 0.179 ns with the search before it | tt, tt, ss_cold, ff_hot, level 4 unless named | signoff sim, channel, extracted core, step limit 0.5 ns, ref through 50 ohm with 2 ns edges and 50 % duty, vdd from a stiff source |
 | cal_time, fired_fraction, idd_core | at most 32 periods, 0.0625, 300 uA | 26.75 periods at f1d004e (25.75 at every corner before it); 0.033 (level 4), 0 (level 0); 148.4 uA (level 0) | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
 | cal_time_settling (own), cal_done after reset release | at most 32 periods | 26.76, 28.76, 26.76 periods, each on code 168 | ff_hot at 10.405, 10.41 and 10.415 uA | signoff sim, calibration, extracted core, at f1d004e |
 | no_overlap, skip_still, trim_first | 0 | 0 ns, 0, 0 | tt, ss_cold, ff_hot | signoff sim, channel, extracted core, step limit 0.5 ns |
