@@ -506,10 +506,11 @@ above a run alone.
    * - calibration
      - 3
      -
-     - about 21
+     - about 22
      - none
      - added with the row cal_time_settling (400 to 430 s a run, five other
-       runs beside it)
+       runs beside it; 1,331 s for the three in the clean-clone CI run at
+       f7cb447)
    * - power
      - 1
      - 20
@@ -543,6 +544,11 @@ above a run alone.
 
 The channel and trim runs are set by the cost of every time point, and
 neither found a cheaper setting that kept its figures.
+
+The clean-clone CI run at f7cb447 took 22,292 s of CPU (372 core-minutes,
+/usr/bin/time) in 63 minutes on 8 cores. Its four channel runs took
+8,957 s (149 minutes) and the calibration bench's three 1,331 s by their
+own logs. The other benches were not timed apart in that run.
 
 8.1 Channel
 ...........
