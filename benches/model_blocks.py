@@ -338,16 +338,20 @@ def ref_points(vdd, begin, stop):
     return points
 
 
+def launch_chain(columns, vdd, launch, begin, rising):
+    """Tap delays of one edge of one launch, in s after ref's edge."""
+    taps = [columns[f"v(tap{k})"] for k in range(TAPS)]
+    start = REF_FIRST + launch * PERIOD - begin - REF_EDGE
+    if not rising:
+        start += REF_EDGE + REF_HIGH
+    _, delays = edge_chain(columns["time"], columns["v(ref)"], taps, vdd / 2, start, rising)
+    return delays
+
+
 def launch_edges(columns, vdd, launch, begin):
     """Rising and falling tap delays of one launch, in s after ref's edges."""
-    time = columns["time"]
-    taps = [columns[f"v(tap{k})"] for k in range(TAPS)]
-    half = vdd / 2
-    rise_start = REF_FIRST + launch * PERIOD - begin - REF_EDGE
-    _, rise = edge_chain(time, columns["v(ref)"], taps, half, rise_start, True)
-    fall_start = rise_start + REF_EDGE + REF_HIGH
-    _, fall = edge_chain(time, columns["v(ref)"], taps, half, fall_start, False)
-    return rise, fall
+    return (launch_chain(columns, vdd, launch, begin, True),
+            launch_chain(columns, vdd, launch, begin, False))
 
 
 def line_deck(settings, code, ibias_ua, coarse, stop, files, step, reltol=None, next_code=None, step_at=1.0):
@@ -623,11 +627,9 @@ def bias_settling(folder, start_code, end_code, edges, fitted, ibias_ua=10.0,
         [files["waves"]])
     columns = read_columns(os.path.join(folder, files["waves"]), LINE_VECTORS, settings["vdd"])
 
-    taps = [columns[f"v(tap{k})"] for k in range(TAPS)]
     delays = []
     for launch in range(STEP_LAUNCH + 1, last + 1):
-        start = REF_FIRST + launch * PERIOD - RESTART - REF_EDGE
-        _, rise = edge_chain(columns["time"], columns["v(ref)"], taps, settings["vdd"] / 2, start, True)
+        rise = launch_chain(columns, settings["vdd"], launch, RESTART, True)
         delays.append((rise[-1] - rise[0]) * 1e9)
     line = {"charge_fc": fitted["rise_charge_fc_8"] - fitted["rise_charge_fc_0"],
             "offset_ns": fitted["rise_offset_ns_8"] - fitted["rise_offset_ns_0"]}
