@@ -21,7 +21,7 @@ PIP := $(PYTHON) -m pip install -q
 
 build/python-test.stamp:
 	mkdir -p build
-	$(PIP) pytest numpy
+	$(PIP) pytest numpy klayout
 	touch $@
 
 build/python-plot.stamp:
@@ -30,7 +30,7 @@ build/python-plot.stamp:
 	touch $@
 
 # tests
-check: all check-python check-logic
+check: all check-python check-logic check-latchup
 
 check-python: build/python-test.stamp
 	$(PYTHON) -m pytest -q tests

@@ -422,7 +422,10 @@ corner, extracted core).
 ------
 
 The drawn dtc_core measures 919 by 111 um (101,690 um2, signoff run of
-signoff/dtc_core.toml), with zero DRC errors and an LVS match. Its plot is
+signoff/dtc_core.toml), with zero DRC errors and an LVS match. Every part
+of each device lies within 20 um of a tie of its substrate or well, the
+kit's latch-up rules LU.a and LU.b, read part by part by make check-latchup
+(the kit's deck passes a device when any part of it is that close). Its plot is
 doc/dtc_core_layout.png (make layout-plot). cal_ctrl, placed and routed by
 the stock OpenROAD flow, has a core of 10,001 um2 at 45 % utilisation
 (signoff sim of the flow bench at f1d004e, cal_ctrl layout record). The other blocks are not drawn. The table

@@ -506,3 +506,15 @@ sim, calibration, at f1d004e). A copy of the deck with the step limit at
 0.2 ns in place of 0.25 ns, run by hand, ended on code 72 after 26.76
 periods. The cause was not found. The bench's row runs at ff_hot alone,
 where every run ended, so the deck keeps 0.25 ns.
+
+30 Reference cascode beyond 20 um of a substrate tie
+----------------------------------------------------
+
+The far part of the reference column's cascode lay more than 20 um from
+any substrate tie (latch-up rule LU.b), at (-149.0, -22.6) um (layout/latchup.py
+on the layout of 65e3065): the two
+substrate taps of the steering rows ended at the reference column's left
+edge. The kit's deck, which signoff runs, passes a device when any part of
+it lies within 20 um of a tie, so signoff did not show it. Both taps now run
+across the reference column, and make check-latchup (layout/latchup.py, in
+make check) reads each part of every device against LU.a and LU.b.

@@ -866,9 +866,12 @@ bias_array [expr {$array_x - 7.0 - $bias_array(columns) * [unit_pitch 3]}] 0.0
 set left [expr {$array_x + 1.0}]
 for {set bit 0} {$bit < 8} {incr bit} { set left [bit_column $bit $left] }
 set left [base_column $left]
-reference_column $left
-substrate_tap [expr {$array_x + 1.0}] -25.8 [expr {$left - 1.0}] -25.5
-substrate_tap [expr {$array_x + 1.0}] -47.55 [expr {$left - 1.0}] -47.25
+set right [reference_column $left]
+# substrate taps below the cascodes and below the switches, across every
+# column, so that each part of every steering device lies within 20 um of
+# one (latch-up rule LU.b)
+substrate_tap [expr {$array_x + 1.0}] -25.8 [expr {$right - 1.0}] -25.5
+substrate_tap [expr {$array_x + 1.0}] -47.55 [expr {$right - 1.0}] -47.25
 bias_block
 
 # line and wiring

@@ -7,7 +7,7 @@ MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE    ?= python3
 LAYOUT_BUILD  := build/layout
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot check-latchup
 
 all: layout
 
@@ -28,6 +28,12 @@ $(LAYOUT_BUILD)/dtc_core.gds: layout/dtc_core.tcl
 build/extracted/dtc_core_merged.spice: $(LAYOUT_BUILD)/dtc_core.gds layout/merge_parallel.py
 	$(SIGNOFF) extract signoff/dtc_core.toml dtc_core
 	$(PYTHON) layout/merge_parallel.py build/extracted/dtc_core.spice $@
+
+# The kit's latch-up rules LU.a and LU.b read for each part of a device:
+# the kit's deck, which signoff runs, passes a device when any of it lies
+# within 20 um of a tie.
+check-latchup: $(LAYOUT_BUILD)/dtc_core.gds layout/latchup.py
+	$(PYTHON) layout/latchup.py $< dtc_core
 
 # -----------------------------------------------------------------------------
 # Plot

@@ -91,7 +91,10 @@ while the bias source charges the DAC's gates.
 
 The drawn dtc_core measures 919 by 111 um (dtc_core.area_um2 = 101,690,
 signoff run of signoff/dtc_core.toml), with zero DRC errors and an LVS
-match. Its plot is doc/dtc_core_layout.png, made by `make layout-plot`.
+match. Every part of each of its devices lies within 20 um of a tie, the
+kit's latch-up rules LU.a and LU.b, which `make check-latchup` reads part by
+part (layout/latchup.py, run by make check). Its plot is
+doc/dtc_core_layout.png, made by `make layout-plot`.
 What is not met or not built yet is listed, with its reason, in
 signoff/pending, and the crossings are recorded in the crossings record
 (Crossings, in doc/). The datasheet (alpen-beam transmit channel, in doc/)
@@ -125,7 +128,7 @@ the Icarus images) and the drawn core (Magic, then its extraction with the
 parallel units merged). Two commands do all that a new user needs, each
 installing the Python packages that it imports:
 
-    make check             # pytest and NumPy, then the tests and logic benches (CI's command)
+    make check             # pytest, NumPy and KLayout's module, then the tests, logic benches and latch-up check (CI's command)
     make channel-typ       # matplotlib; the model at tt, then the channel (about 30 min) and doc/channel_tt.png
 
 The other targets make the records outside CI:
@@ -150,7 +153,6 @@ is not met yet is listed, with its reason, in signoff/pending.
 
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys
 with read_slang, OpenROAD-flow-scripts ($FLOW_HOME), Magic, KLayout and
-Python 3 with NumPy and pytest
-(matplotlib for the channel and tap error plots, KLayout's Python module for the layout
-plot).
+Python 3 with NumPy, pytest and KLayout's Python module (the latch-up check
+and the layout plot; matplotlib for the channel and tap error plots).
 $PDK_ROOT must hold ihp-sg13g2.
