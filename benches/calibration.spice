@@ -71,7 +71,7 @@ set xtrtol=7
 save v(vdd) v(rst_n) v(cal_done) v(dec) v(late) v(trim0) v(trim1) v(trim2)
 + v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 
-* The step is held to 0.25 ns, as in the trim bench. The run ends 10 ns
+* The step is held to 0.25 ns (0.2 ns in the trim bench). The run ends 10 ns
 * after cal_done starts to rise, or span periods after the release.
 let finish = release + span*period
 stop when v(cal_done) > 0.3

@@ -302,8 +302,9 @@ MEASURED        = (6, 7)
 
 # A run that stops with 'timestep too small' (seen at node ibias) is run
 # again with the next settings, since a slightly different step gets past
-# the same instant. The coarse run falls back to the header's reltol.
-COARSE_SETTINGS = ((1e-3, 1e-9), (None, 0.25e-9))
+# the same instant. The coarse run falls back to the header's reltol, at
+# the fine run's steps.
+COARSE_SETTINGS = ((1e-3, 1e-9), (None, 0.25e-9), (None, 0.2e-9))
 FINE_STEPS      = (0.25e-9, 0.2e-9)
 
 

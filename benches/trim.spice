@@ -106,12 +106,14 @@ let edges      = vector(27)*0
 let launch   = firstrise + 2*period
 let readtime = launch + 1.5*period
 
-* Hold the step to 0.25 ns, which keeps the tap errors within 0.04 ns of
-* those at 0.05 ns. The slow ramps otherwise let it grow to 1 ns; that puts
-* them up to 0.5 ns off, and a long step into a tap 0 edge can fail in a
-* way that no smaller retry recovers from, which ends the transient.
+* Hold the step to 0.2 ns. The slow ramps otherwise let it grow to 1 ns;
+* that puts the tap errors up to 0.5 ns off, and a long step into a tap 0
+* edge can fail in a way that no smaller retry recovers from, which ends
+* the transient. At 0.25 ns the tap errors were within 0.04 ns of those at
+* 0.05 ns, but runs at ss and 0 C still stopped so; each run seen to stop
+* at 0.25 ns ran through at 0.2 ns (failure notes, sections 19, 29 and 31).
 stop when time > $&readtime
-tran 1n 12u 0 0.25n
+tran 1n 12u 0 0.2n
 
 * --------------------------------------------------------------------------
 * Search, one launch a pass

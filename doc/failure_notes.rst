@@ -67,9 +67,10 @@ One mismatch sample of the trim bench at ff_hot stopped with 'Timestep too
 small' at 921 ns, where a falling edge reaches tap 0, and another at 3.54 us.
 No node ran away. The step into the edge had grown to 0.55 ns on the slow
 ramps, and no smaller retry converged. The same long steps put the tap errors
-up to 0.5 ns off those at a 0.05 ns limit. The bench now limits the step to
-0.25 ns, which keeps the tap errors within 0.04 ns of the finer runs, and it
-stops with an error when the transient ends before a decision is read.
+up to 0.5 ns off those at a 0.05 ns limit. The bench limits the step (to
+0.2 ns since section 31; 0.25 ns kept the tap errors within 0.04 ns of the
+finer runs), and it stops with an error when the transient ends before a
+decision is read.
 
 7 Channel stopped at ff_hot
 ---------------------------
@@ -518,3 +519,20 @@ edge. The kit's deck, which signoff runs, passes a device when any part of
 it lies within 20 um of a tie, so signoff did not show it. Both taps now run
 across the reference column, and make check-latchup (layout/latchup.py, in
 make check) reads each part of every device against LU.a and LU.b.
+
+31 Runs at ss_cold stopped after a change of wiring capacitance
+---------------------------------------------------------------
+
+With the substrate taps of section 30 the extracted core's wiring
+capacitances moved by under 0.2 % (ibias to pbias 0.715 to 0.700 fF, the
+largest), and three runs at ss_cold that had run through in every earlier CI
+run stopped with 'timestep too small' at node ibias, each at a rising edge
+of tap 0 (clean-clone CI run at 6fd6a62): trim sample 4 at 0.538 us, trim
+with 12 uA at 1.79 us, and the model bench's coarse run at code 80 at
+1.043 us after both of its settings. With ngspice's debug output the
+operating point already reports NaN at node ibias before gmin stepping, and
+at the stop no node lies outside the supplies, so the cause is not found.
+The same trim decks at a 0.2 ns step limit ran to their ends, as did the
+earlier stops of sections 19 and 29. The trim bench now holds the step to
+0.2 ns, and the model bench's coarse run falls back to 0.2 ns after
+0.25 ns.
