@@ -240,6 +240,17 @@ CI run at cc2c18c, at ss_cold mismatch sample 8 (2.04 us, node ibias), which
 the deck without the shunt had passed, so the bench keeps its earlier
 settings and the case stays in signoff/pending.
 
+Since 5475b71 the trim bench holds the step to 0.2 ns (failure notes,
+section 31). make trim-crossings at 5475b71 ran the same 24 cases on the
+extracted core with the substrate taps of failure notes, section 30. 23
+runs ended, each on the code and, but for fs_typ with 9.5 uA (5 launches),
+the launch count of the table above, with tap_error within 0.02 ns of it
+and every row met (step_mean 31.25 to 31.34 ns, tap_pattern at most
+0.147 ns). ss_bcs_cold with 9.5 uA locked at code 64 (tap_error 0.699 ns,
+tap_pattern 0.127 ns). fs_typ with 12 uA, which locked at code 60 at
+0.25 ns, stopped with 'timestep too small' at node ibias at 2.04 us, so one
+case stays in signoff/pending.
+
 2.2 Earlier run, before the present detector, on the schematic
 ..............................................................
 

@@ -647,9 +647,11 @@ has been made on the current circuit.
      - The trim bench with 1 Tohm from every node to ground (option rshunt)
        at all 24 trim crossings (make trim-crossings): run, every row met,
        the stopped case locked at code 64. The same deck stopped at ss_cold
-       mismatch sample 8 in the clean-clone CI run at cc2c18c, so the bench
-       keeps its earlier settings and the case is open (pending row
-       crossings).
+       mismatch sample 8 in the clean-clone CI run at cc2c18c, so it was
+       taken out. At the 0.2 ns step limit that the bench holds since
+       5475b71 (failure notes, section 31) the case locks at code 64, and
+       fs_typ with 12 uA stops instead (make trim-crossings at 5475b71):
+       the case is open (pending row crossings).
    * - RC6
      - The channel deck stopped with 'timestep too small' at an edge of
        tap 0 at tt with ref at 40 % duty and 10 ns edges, and with vdd fed

@@ -63,14 +63,14 @@ CI are in its report, build/signoff. The channel and trim rows below give
 | fired_model, fired fraction over 240 periods, worst of eight levels | at most 0.0625 | 0.058 (level 7) | tt, ss_cold, ff_hot | signoff sim, model (make model-parameters) |
 | model_taps, model against the extracted line, worst tap | at most 1 ns | 0.572, 0.133, 0.643 ns | tt, ss_cold, ff_hot | signoff sim, model (make model-parameters), extracted core |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | the three corners' model parameters; Icarus | signoff sim, logic |
-| step_mean | 30.94 to 31.56 ns | 31.27, 31.28, 31.26 ns | tt, ss_cold, ff_hot, nominal | signoff sim, trim, extracted core |
-| tap_error | at most 2.5 ns | 0.19, 0.24, 0.13 ns nominal; 1.031 ns worst of 24 samples | tt, ss_cold, ff_hot | signoff sim, trim, extracted core (nominal); clean-clone CI run at 6d969f2 (samples) |
-| trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal |
-| tap_pattern (own) | at most 0.15 ns | 0.092, 0.118, 0.143 ns | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal; the same in the clean-clone CI run at 69b7099 |
+| step_mean | 30.94 to 31.56 ns | 31.27, 31.28, 31.26 ns | tt, ss_cold, ff_hot, nominal | signoff sim, trim, extracted core, 0.2 ns step limit, at 5475b71 |
+| tap_error | at most 2.5 ns | 0.17, 0.23, 0.13 ns nominal; 1.014 ns worst of 24 samples (ss_cold sample 5) | tt, ss_cold, ff_hot | signoff sim, trim --samples 8, extracted core, 0.2 ns step limit, at 5475b71 |
+| trim code | 16 to 239 (own, crossings) | 118, 72, 185 | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal, at 5475b71 |
+| tap_pattern (own) | at most 0.15 ns | 0.091, 0.122, 0.142 ns | tt, ss_cold, ff_hot | signoff sim, trim, extracted core, nominal, 0.2 ns step limit, at 5475b71 |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.22 ns rising, 1.41 ns falling | tt, 30 samples | make trim-sigma, schematic |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.21 ns rising, 2.17 ns falling | tt, 30 samples | make trim-sigma, extracted core, earlier detector |
 | tap error, three sigma | at most 2.5 ns (stretch 1 ns) | 1.08 ns rising, 2.00 ns falling (1.13 and 1.98 ns with sample 30) | tt, samples 1 to 29 (sample 30 stopped, then run by hand at a 0.2 ns step limit) | make trim-sigma, extracted core, present detector |
-| false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 at each corner (ff_hot at 8 uA ends with no lock and cal_done low; ss_cold at 12 uA locks at code 21) | tt, ss_cold, ff_hot at 8 and 12 uA | signoff sim, trim, extracted core |
+| false_lock_low_bias, false_lock_high_bias (own) | 0 | 0 at each corner (ff_hot at 8 uA ends with no lock and cal_done low; ss_cold at 12 uA locks at code 21) | tt, ss_cold, ff_hot at 8 and 12 uA | signoff sim, trim, extracted core, at 5475b71 |
 | detector_offset (own) | within 50 ps either way | 12.5, 25.3, 3.1 ps | tt, ss_cold, ff_hot | signoff sim, phase_detector, schematic |
 | carrier_falling_shift (own) | at most 0.1 ns | 0.001 to 0.005 ns | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
 | carrier_set_reset_skew (own) | at most 50 ps | 1.3 to 5.3 ps | tt, ss_cold, ff_hot | signoff sim, tap_mux, schematic |
@@ -119,7 +119,8 @@ The rising error of each tap after trim, with no mismatch, is plotted in
 doc/tap_error.png by make tap-plot, from one trim run at 10 uA at each of
 tt, ss_cold and ff_hot on the extracted core (signoff sim, trim). Those runs
 locked at codes 118, 72 and 185, with worst rising taps of 0.185, 0.242 and
-0.134 ns.
+0.134 ns. The bench held the step to 0.25 ns then; it holds 0.2 ns since
+5475b71, and the plot has not been made again.
 
 ## 3 Use
 
