@@ -110,8 +110,9 @@ let readtime = launch + 1.5*period
 * that puts the tap errors up to 0.5 ns off, and a long step into a tap 0
 * edge can fail in a way that no smaller retry recovers from, which ends
 * the transient. At 0.25 ns the tap errors were within 0.04 ns of those at
-* 0.05 ns, but runs at ss and 0 C still stopped so; each run seen to stop
-* at 0.25 ns ran through at 0.2 ns (failure notes, sections 19, 29 and 31).
+* 0.05 ns, but runs at ss and 0 C still stopped so. Each run seen to stop
+* at 0.25 ns ran through at 0.2 ns, where one trim crossing (fs_typ, 12 uA)
+* stops instead (failure notes, sections 19, 29 and 31).
 stop when time > $&readtime
 tran 1n 12u 0 0.2n
 

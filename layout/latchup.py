@@ -81,8 +81,9 @@ def misses(layout, cell):
         raise LayoutError("the layout holds no Activ")
     nwell = region(layout, cell, NWELL)
     pwell = db.Region(cell.bbox()) - region(layout, cell, PWELL_BLOCK) - nwell
-    n_activ = activ - region(layout, cell, PSD) - region(layout, cell, NSD_BLOCK)
-    p_activ = activ & region(layout, cell, PSD)
+    psd = region(layout, cell, PSD)
+    n_activ = activ - psd - region(layout, cell, NSD_BLOCK)
+    p_activ = activ & psd
     radius = RULE_UM / layout.dbu
     return [
         ("LU.a", "P+ Activ inside NWell beyond 20 um of an NWell tie",

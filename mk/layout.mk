@@ -32,7 +32,7 @@ build/extracted/dtc_core_merged.spice: $(LAYOUT_BUILD)/dtc_core.gds layout/merge
 # The kit's latch-up rules LU.a and LU.b read for each part of a device:
 # the kit's deck, which signoff runs, passes a device when any of it lies
 # within 20 um of a tie.
-check-latchup: $(LAYOUT_BUILD)/dtc_core.gds layout/latchup.py
+check-latchup: $(LAYOUT_BUILD)/dtc_core.gds layout/latchup.py build/python-test.stamp
 	$(PYTHON) layout/latchup.py $< dtc_core
 
 # -----------------------------------------------------------------------------
