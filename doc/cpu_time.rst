@@ -550,6 +550,13 @@ The clean-clone CI run at f7cb447 took 22,292 s of CPU (372 core-minutes,
 8,957 s (149 minutes) and the calibration bench's three 1,331 s by their
 own logs. The other benches were not timed apart in that run.
 
+The clean-clone CI run at 7b974e0 (substrate taps across the reference
+column, trim bench at a 0.2 ns step limit) took 15,666 s of CPU (261
+core-minutes, /usr/bin/time) in 45 minutes on 8 cores, about 131 minutes
+on a 2-core machine. Its four channel runs took 6,136 s (102 minutes) by
+ngspice's analysis times in their logs; the other benches were not timed
+apart in that run.
+
 8.1 Channel
 ...........
 

@@ -512,10 +512,9 @@ where every run ended, so the deck keeps 0.25 ns.
 ----------------------------------------------------
 
 The far part of the reference column's cascode lay more than 20 um from
-any substrate tie (latch-up rule LU.b), at (-149.0, -22.6) um (layout/latchup.py
-on the layout of 65e3065): the two
-substrate taps of the steering rows ended at the reference column's left
-edge. The kit's deck, which signoff runs, passes a device when any part of
+any substrate tie (latch-up rule LU.b), at (-149.0, -22.6) um
+(layout/latchup.py on the layout of 65e3065): the two substrate taps of the
+steering rows ended at the reference column's left edge. The kit's deck, which signoff runs, passes a device when any part of
 it lies within 20 um of a tie, so signoff did not show it. Both taps now run
 across the reference column, and make check-latchup (layout/latchup.py, in
 make check) reads each part of every device against LU.a and LU.b.
@@ -535,4 +534,7 @@ at the stop no node lies outside the supplies, so the cause is not found.
 The same trim decks at a 0.2 ns step limit ran to their ends, as did the
 earlier stops of sections 19 and 29. The trim bench now holds the step to
 0.2 ns, and the model bench's coarse run falls back to 0.2 ns after
-0.25 ns.
+0.25 ns. Every run of the trim rows and the model at ss_cold then ended,
+and so did the clean-clone CI run at 7b974e0. The stops are moved, not
+cured: make trim-crossings at 5475b71 stopped at fs_typ with 12 uA (2.04 us),
+which had run through at 0.25 ns (pending row crossings).
